@@ -1,0 +1,50 @@
+# ovgate: draw -> DRC -> extract -> LVS -> simulate -> characterize -> views -> block
+# `make` installs what is missing, builds and checks everything; `make test` runs the tests.
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+OV := $(PY) -m ovgate
+B := build
+J ?= $(shell nproc)
+MAKEFLAGS += -j$(J) --no-print-directory
+
+.PHONY: all setup cells drc lvs signoff test clean
+all: signoff
+
+setup: $(VENV)/.stamp
+$(VENV)/.stamp: pyproject.toml scripts/setup.sh
+	bash scripts/setup.sh $(PYTHON) $(VENV)
+	@touch $@
+
+# cell lists come from the registry (the drawing scripts themselves)
+CELLS = $(shell $(OV) list --names)
+LVS_CELLS = $(shell $(OV) list --names --kind logic,tie,decap,study)
+SRC := $(shell find ovgate -name '*.py' 2>/dev/null)
+
+$(B)/stamp/draw.%: $(SRC) | setup
+	@mkdir -p $(@D)
+	$(OV) draw $* && touch $@
+$(B)/stamp/drc.%: $(B)/stamp/draw.% $(B)/stamp/draw.ovgate__tap_1
+	$(OV) drc $* && touch $@
+$(B)/stamp/ext.%: $(B)/stamp/draw.%
+	$(OV) extract $* && touch $@
+$(B)/stamp/lvs.%: $(B)/stamp/ext.% schematics/%.spice
+	$(OV) lvs $* && touch $@
+$(B)/stamp/array: $(addprefix $(B)/stamp/draw.,$(CELLS))
+	$(OV) drc --array && touch $@
+
+cells: setup
+	@$(MAKE) $(addprefix $(B)/stamp/draw.,$(CELLS))
+drc: setup
+	@$(MAKE) $(addprefix $(B)/stamp/drc.,$(CELLS)) $(B)/stamp/array
+lvs: setup
+	@$(MAKE) $(addprefix $(B)/stamp/lvs.,$(LVS_CELLS))
+signoff: setup
+	@$(MAKE) drc lvs
+
+test: setup
+	$(PY) -m pytest -n $(J) -q
+
+clean:
+	rm -rf $(B)

@@ -1,0 +1,110 @@
+"""ovgate command line: python -m ovgate <stage> [CELL ...]"""
+import argparse
+import sys
+
+from . import cells
+from .tools import FlowError, progress
+
+
+def _cells(args, kinds=None):
+    if not args.cells:
+        return cells.names(kinds)
+    for n in args.cells:
+        cells.get(n)
+    return args.cells
+
+
+def cmd_list(args):
+    if args.names:
+        print(" ".join(cells.names(args.kind.split(",") if args.kind else None)))
+        return
+    for n in cells.names():
+        e = cells.CELLS[n]
+        print(f"{n:24s} {e['kind']:6s} in={','.join(e['inputs']) or '-'} out={','.join(e['outputs']) or '-'}")
+
+
+def cmd_draw(args):
+    from .draw import draw
+    for n in _cells(args):
+        progress(f"draw {n} -> {draw(n)}")
+
+
+def _drc(args, checker, label):
+    from . import placement, paths
+    bad = 0
+    targets = []
+    for n in _cells(args):
+        if not paths.gds(n).exists():
+            raise FlowError(f"{n}: {paths.gds(n)} missing; run 'python -m ovgate draw {n}' first")
+        targets.append(placement.between_taps(n))
+    if args.array:
+        targets = [placement.abutment_array()]
+    for gds, top in targets:
+        r = checker(gds, top)
+        progress(f"{label} {top}: {r['count']} errors")
+        for v in r["violations"][:20]:
+            where = f"at ({v['x']}, {v['y']}) um" if "x" in v else f"at {v['where']}"
+            print(f"{top}: {label}: {v['rule']} {where}", file=sys.stderr)
+        bad += r["count"] > 0
+    return 1 if bad else 0
+
+
+def cmd_drc(args):
+    from .check import drc_klayout, drc_magic
+    rc = 0
+    if args.deck in ("magic", "both"):
+        rc |= _drc(args, drc_magic.check, "magic drc(full)")
+    if args.deck in ("klayout", "both"):
+        rc |= _drc(args, drc_klayout.check, "klayout sky130A_mr")
+    return rc
+
+
+def cmd_extract(args):
+    from .extract import extract
+    for n in _cells(args):
+        progress(f"extract {n} -> {extract(n)[0]}")
+
+
+def cmd_lvs(args):
+    from .check import lvs
+    bad = 0
+    for n in _cells(args, kinds=("logic", "tie", "decap", "study")):
+        r = lvs.check(n)
+        progress(f"lvs {n}: {'match' if r['match'] else 'MISMATCH'}")
+        if not r["match"]:
+            bad += 1
+            for l in r["detail"]:
+                print(f"{n}: lvs: {l}", file=sys.stderr)
+    return 1 if bad else 0
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(prog="ovgate", description=__doc__)
+    sub = p.add_subparsers(dest="stage", required=True)
+    s = sub.add_parser("list", help="list the cells")
+    s.add_argument("--names", action="store_true", help="names only, on one line")
+    s.add_argument("--kind", help="comma-separated kinds (logic,tie,tap,fill,decap,study)")
+    s.set_defaults(fn=cmd_list)
+    s = sub.add_parser("draw", help="draw cells into build/gds")
+    s.add_argument("cells", nargs="*")
+    s.set_defaults(fn=cmd_draw)
+    s = sub.add_parser("drc", help="DRC each cell between taps (or the abutment array)")
+    s.add_argument("cells", nargs="*")
+    s.add_argument("--deck", choices=["magic", "klayout", "both"], default="both")
+    s.add_argument("--array", action="store_true", help="check the abutment array instead")
+    s.set_defaults(fn=cmd_drc)
+    for name, fn, text in (("extract", cmd_extract, "Magic extraction (LVS and RC netlists)"),
+                           ("lvs", cmd_lvs, "netgen LVS against schematics/<cell>.spice")):
+        s = sub.add_parser(name, help=text)
+        s.add_argument("cells", nargs="*")
+        s.set_defaults(fn=fn)
+    args = p.parse_args(argv)
+    try:
+        return args.fn(args) or 0
+    except (FlowError, cells.UnknownCell, ValueError, RuntimeError) as e:
+        print(f"ovgate {args.stage}: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

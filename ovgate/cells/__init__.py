@@ -1,0 +1,26 @@
+"""Cell registry: each module in this package lists its cells in a CELLS dict.
+
+A cell entry: draw (returns a Canvas), kind (logic | tie | tap | fill | decap | study),
+inputs, outputs, and for logic cells the Verilog function of each output.
+"""
+import importlib
+import pkgutil
+
+CELLS = {}
+for _m in pkgutil.iter_modules(__path__):
+    CELLS.update(importlib.import_module(f"{__name__}.{_m.name}").CELLS)
+
+
+class UnknownCell(KeyError):
+    def __str__(self):
+        return f"unknown cell '{self.args[0]}'; known cells: {', '.join(sorted(CELLS))}"
+
+
+def get(name):
+    if name not in CELLS:
+        raise UnknownCell(name)
+    return CELLS[name]
+
+
+def names(kinds=None):
+    return [n for n, c in sorted(CELLS.items()) if kinds is None or c["kind"] in kinds]

@@ -1,0 +1,22 @@
+"""Inverters. Drive n = n unit inverters (nfet 0.42 / pfet 0.84 um, L 0.15 um)."""
+from functools import partial
+
+from ..devices import chain, chain_sites, input_pin, output_pin
+from ..template import frame
+
+UNIT_N, UNIT_P = 0.42, 0.84
+FINGER = 2          # unit inverters per finger: 0.84 / 1.68 um, the tallest the template allows
+
+
+def draw(name, drive):
+    stages = [(drive // FINGER, UNIT_N * FINGER, UNIT_P * FINGER)]
+    c = frame(name, chain_sites(stages))
+    (s,) = chain(c, stages)
+    input_pin(c, "A", s)
+    output_pin(c, "Y", s)
+    return c
+
+
+CELLS = {f"ovgate__inv_{d}": dict(draw=partial(draw, f"ovgate__inv_{d}", d), kind="logic",
+                                  inputs=["A"], outputs=["Y"], function={"Y": "!A"})
+         for d in (2, 4, 16)}

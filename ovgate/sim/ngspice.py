@@ -1,0 +1,58 @@
+"""One ngspice session: a deck in, parsed RESULT lines out.
+
+Benches print `echo "RESULT key=value key=value ..."` from their .control block. A failed
+`meas` (ngspice still exits 0) is an error here, never a silent zero.
+"""
+import re
+import shutil
+
+from .. import paths
+from ..tools import FlowError, run
+
+CORNERS = {
+    # kit-style corner name -> (model section, temperature C, supply V)
+    "tt_025C_0v50": ("tt", 25, 0.50),
+    "tt_025C_1v80": ("tt", 25, 1.80),
+    "ss_100C_0v50": ("ss", 100, 0.50),
+    "ss_n40C_0v50": ("ss", -40, 0.50),
+    "ss_100C_1v80": ("ss", 100, 1.80),
+    "ss_n40C_1v80": ("ss", -40, 1.80),
+    "ff_n40C_0v50": ("ff", -40, 0.50),
+    "ff_n40C_1v80": ("ff", -40, 1.80),
+}
+
+
+def header(section):
+    return f".lib {paths.SPICE_LIB} {section}\n"
+
+
+def parse_results(out):
+    rows = []
+    for line in out.splitlines():
+        if line.startswith("RESULT "):
+            row = {}
+            for k, v in re.findall(r"(\S+?)=(\S+)", line[7:]):
+                try:
+                    row[k] = float(v)
+                except ValueError:
+                    row[k] = v
+            rows.append(row)
+    return rows
+
+
+def session(deck, workdir, name="session"):
+    """Run one deck in batch mode in workdir; returns (rows, output)."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    spinit = paths.PDK / "libs.tech/combined/spinit"
+    if spinit.exists():
+        shutil.copy(spinit, workdir / ".spiceinit")
+    sp = workdir / f"{name}.sp"
+    sp.write_text(deck)
+    out = run(["ngspice", "-b", sp.name], cwd=workdir, log=workdir / f"{name}.log", timeout=3000)
+    bad = [l for l in out.splitlines()
+           if re.search(r"(Error|error):.*(measure|meas|out of interval)|failed|singular matrix|"
+                        r"Timestep too small|could not find", l)]
+    if bad:
+        raise FlowError(f"ngspice session {workdir / sp.name}: {bad[0].strip()} "
+                        f"({len(bad)} such lines; log {workdir / (name + '.log')})")
+    return parse_results(out), out
