@@ -9,7 +9,7 @@ B := build
 J ?= $(shell nproc)
 MAKEFLAGS += -j$(J) --no-print-directory
 
-.PHONY: all setup cells drc lvs signoff test clean
+.PHONY: all setup cells drc lvs xor checks signoff test clean
 all: signoff
 
 setup: $(VENV)/.stamp
@@ -31,6 +31,8 @@ $(B)/stamp/ext.%: $(B)/stamp/draw.%
 	$(OV) extract $* && touch $@
 $(B)/stamp/lvs.%: $(B)/stamp/ext.% schematics/%.spice
 	$(OV) lvs $* && touch $@
+$(B)/stamp/xor.%: $(B)/stamp/draw.%
+	$(OV) xor $* && touch $@
 $(B)/stamp/array: $(addprefix $(B)/stamp/draw.,$(CELLS))
 	$(OV) drc --array && touch $@
 
@@ -40,8 +42,12 @@ drc: setup
 	@$(MAKE) $(addprefix $(B)/stamp/drc.,$(CELLS)) $(B)/stamp/array
 lvs: setup
 	@$(MAKE) $(addprefix $(B)/stamp/lvs.,$(LVS_CELLS))
+xor: setup
+	@$(MAKE) $(addprefix $(B)/stamp/xor.,$(CELLS))
+checks: setup
+	@$(MAKE) drc lvs xor
 signoff: setup
-	@$(MAKE) drc lvs
+	@$(MAKE) checks; rc=$$?; $(OV) signoff; exit $$rc
 
 test: setup
 	$(PY) -m pytest -n $(J) -q

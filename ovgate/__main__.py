@@ -78,6 +78,22 @@ def cmd_lvs(args):
     return 1 if bad else 0
 
 
+def cmd_xor(args):
+    from .check import xor_kit
+    res = xor_kit.check(_cells(args))
+    for n, r in sorted(res.items()):
+        progress(f"xor {n}: closest kit cell {r['closest']} d={r['score']:.3f}")
+    equal = [n for n, r in res.items() if r["equal"]]
+    for n in equal:
+        print(f"{n}: xor: equal to kit cell {res[n]['closest']} (d={res[n]['score']})", file=sys.stderr)
+    return 1 if equal else 0
+
+
+def cmd_signoff(args):
+    from .signoff import write
+    progress(f"signoff report -> {write()}")
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="ovgate", description=__doc__)
     sub = p.add_subparsers(dest="stage", required=True)
@@ -94,7 +110,9 @@ def main(argv=None):
     s.add_argument("--array", action="store_true", help="check the abutment array instead")
     s.set_defaults(fn=cmd_drc)
     for name, fn, text in (("extract", cmd_extract, "Magic extraction (LVS and RC netlists)"),
-                           ("lvs", cmd_lvs, "netgen LVS against schematics/<cell>.spice")):
+                           ("lvs", cmd_lvs, "netgen LVS against schematics/<cell>.spice"),
+                           ("xor", cmd_xor, "XOR against every kit cell (diff, poly, met1)"),
+                           ("signoff", cmd_signoff, "write reports/signoff.md from build/")):
         s = sub.add_parser(name, help=text)
         s.add_argument("cells", nargs="*")
         s.set_defaults(fn=fn)
