@@ -94,6 +94,18 @@ def cmd_signoff(args):
     progress(f"signoff report -> {write()}")
 
 
+def cmd_lef(args):
+    from pathlib import Path
+    from .check import lef_layout
+    from .views import lef
+    out = lef.write(Path(args.out) if args.out else None)
+    r = lef_layout.check(out, lef.row_cells())
+    progress(f"lef {out}: {r['count']} LEF-vs-layout errors")
+    for v in r["violations"]:
+        print(f"{v['cell']}: lef: pin {v['pin']}: {v['rule']} at {v['where']}", file=sys.stderr)
+    return 1 if r["count"] else 0
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="ovgate", description=__doc__)
     sub = p.add_subparsers(dest="stage", required=True)
@@ -116,6 +128,9 @@ def main(argv=None):
         s = sub.add_parser(name, help=text)
         s.add_argument("cells", nargs="*")
         s.set_defaults(fn=fn)
+    s = sub.add_parser("lef", help="write lib/ovgate.lef (row cells) and check it against the GDS")
+    s.add_argument("--out", help="write here instead of lib/ovgate.lef (e.g. build/lef/ovgate.lef)")
+    s.set_defaults(fn=cmd_lef)
     args = p.parse_args(argv)
     try:
         return args.fn(args) or 0

@@ -1,0 +1,1 @@
+"""Abstract views of the cell library written from the cell GDS (LEF)."""

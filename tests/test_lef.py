@@ -1,0 +1,79 @@
+"""Issue 2 (LEF): the committed lib/ovgate.lef equals the one regenerated from the cell GDS,
+agrees with the layout pin by pin, and the LEF-vs-layout check catches a moved pin."""
+import re
+
+import pytest
+
+from ovgate import cells, paths
+from ovgate.check import lef_layout
+from ovgate.views import lef
+
+COMMITTED = paths.LIB / "ovgate.lef"
+
+
+@pytest.fixture(scope="module")
+def regenerated(tmp_path_factory):
+    d = tmp_path_factory.mktemp("lef")
+    return lef.write(d / "ovgate.lef", work=d)
+
+
+def test_committed_lef_equals_regenerated(regenerated):
+    assert COMMITTED.read_text() == regenerated.read_text(), \
+        "lib/ovgate.lef is stale: run 'python -m ovgate lef' and commit it"
+
+
+def test_lef_has_every_row_cell_and_no_study_cell():
+    macros = lef_layout.parse_lef(COMMITTED.read_text())
+    assert set(macros) == set(cells.names(lef.ROW_KINDS))
+    assert not set(macros) & set(cells.names(["study"]))
+    assert COMMITTED.read_text().count("\nSITE ovgate_site\n") == 1
+
+
+def test_lef_classes_pins_and_rails():
+    text = COMMITTED.read_text()
+    macros = lef_layout.parse_lef(text)
+    for name, mac in macros.items():
+        e = cells.get(name)
+        body = re.search(rf"^MACRO {name}\n(.*?)^END {name}\n", text, re.M | re.S).group(1)
+        assert f"  CLASS {lef.CLASS[e['kind']]} ;" in body
+        assert set(mac["pins"]) == set(e["inputs"] + e["outputs"] + ["VPWR", "VGND", "VPB", "VNB"])
+        for p in e["inputs"] + e["outputs"]:
+            assert {layer for layer, _ in mac["pins"][p]} == {"li1"}, f"{name}.{p} not an li1 pin"
+        for rail in lef.RAILS:
+            met1 = [r for layer, r in mac["pins"][rail] if layer == "met1"]
+            assert met1 and met1[0][0] == 0 and met1[0][2] == mac["size"][0], f"{name}.{rail} rail"
+        assert body.count("SHAPE ABUTMENT ;") == 2
+        for p in e["inputs"]:
+            assert re.search(rf"PIN {p}\n.*?ANTENNAGATEAREA [\d.]+ ;", body, re.S), f"{name}.{p} antenna"
+
+
+def test_lef_matches_layout():
+    r = lef_layout.check(COMMITTED, cells.names(lef.ROW_KINDS))
+    assert r["count"] == 0, r["violations"][:5]
+
+
+def test_moved_pin_is_caught(tmp_path):
+    """Damaged copy: the first signal pin's rectangle moved 0.46 um (one site) sideways."""
+    text = COMMITTED.read_text()
+    name = next(n for n in cells.names(["logic"]))
+    pin = cells.get(name)["inputs"][0]
+    block = re.search(rf"^  PIN {pin}\n.*?^  END {pin}\n", text.split(f"MACRO {name}\n")[1], re.M | re.S).group(0)
+    rect = re.search(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", block)
+    x0, y0, x1, y1 = map(float, rect.groups())
+    moved = block.replace(rect.group(0), f"RECT {x0 + 0.46:.3f} {y0:.3f} {x1 + 0.46:.3f} {y1:.3f} ;")
+    bad = tmp_path / "bad.lef"
+    bad.write_text(text.replace(block, moved, 1))
+    r = lef_layout.check(bad, [name])
+    assert r["count"] >= 1 and r["violations"][0]["pin"] == pin
+
+
+def test_size_mismatch_is_caught(tmp_path):
+    text = COMMITTED.read_text()
+    name = cells.names(["tap"])[0]
+    w, h = lef_layout.parse_lef(text)[name]["size"]
+    bad = tmp_path / "bad.lef"
+    bad.write_text(text.replace(
+        f"FOREIGN {name} ;\n  ORIGIN 0.000 0.000 ;\n  SIZE {w:.3f} BY",
+        f"FOREIGN {name} ;\n  ORIGIN 0.000 0.000 ;\n  SIZE {w + 0.46:.3f} BY"))
+    r = lef_layout.check(bad, [name])
+    assert r["count"] == 1 and "prBoundary" in r["violations"][0]["rule"]
