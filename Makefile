@@ -49,8 +49,10 @@ checks: setup
 signoff: setup
 	@$(MAKE) checks; rc=$$?; $(OV) signoff; exit $$rc
 
+# the checks build what the tests read; -k so that every failure shows up in pytest
 test: setup
-	$(PY) -m pytest -n $(J) -q
+	-@$(MAKE) -k checks
+	$(PY) -m pytest -n $(J) -q -rfE
 
 clean:
 	rm -rf $(B)

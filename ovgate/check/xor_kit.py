@@ -42,7 +42,7 @@ class KitLibrary:
                 raise FileNotFoundError(f"kit GDS {g} not found (PDK_ROOT={paths.PDK_ROOT})")
             ly = db.Layout()
             ly.read(str(g))
-            for c in ly.top_cells():
+            for c in ly.each_cell():   # every cell: some kit cells are also used inside others
                 regs = _normal(_regions(ly, c), db.Trans())
                 if sum(r.area() for r in regs):
                     self.cells.append((c.name, regs, ly.dbu))

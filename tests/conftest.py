@@ -1,0 +1,38 @@
+"""Shared test fixtures. The sign-off products are built by `make checks` (run by `make test`)."""
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ovgate import cells, paths
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_json(path):
+    if not path.exists():
+        pytest.fail(f"{path} missing: the stage that writes it did not run or crashed (see make output)")
+    return json.loads(path.read_text())
+
+
+def ovgate(*args, env=None, cwd=ROOT):
+    """Run the CLI as a user would; returns CompletedProcess."""
+    e = dict(os.environ)
+    e.update(env or {})
+    return subprocess.run([sys.executable, "-m", "ovgate", *args], cwd=cwd, env=e,
+                          capture_output=True, text=True, timeout=900)
+
+
+@pytest.fixture
+def scratch_build(tmp_path):
+    """A private build/ for a test that damages things, so the real one is never touched."""
+    b = tmp_path / "build"
+    (b / "gds").mkdir(parents=True)
+    return b
+
+
+ALL_CELLS = cells.names()
+LVS_CELLS = cells.names(("logic", "tie", "decap", "study"))

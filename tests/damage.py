@@ -1,0 +1,33 @@
+"""Damaging copies of a layout: the checks that pass the good cells must catch these."""
+import klayout.db as db
+
+
+def _open(gds, top):
+    ly = db.Layout()
+    ly.read(str(gds))
+    return ly, ly.cell(top)
+
+
+def remove_at(gds, top, layer, x, y, out):
+    """Delete every shape of `layer` (gds, dt) in the top cell that contains point (x, y) um."""
+    ly, c = _open(gds, top)
+    li = ly.find_layer(*layer)
+    p = db.Point(round(x / ly.dbu), round(y / ly.dbu))
+    doomed = [s for s in c.shapes(li).each() if s.polygon.inside(p) or s.polygon.bbox().contains(p)]
+    assert doomed, f"no {layer} shape at ({x}, {y}) in {top}"
+    for s in doomed:
+        c.shapes(li).erase(s)
+    ly.write(str(out))
+    return len(doomed)
+
+
+def cut(gds, top, layer, box, out):
+    """Cut a gap `box` (x0, y0, x1, y1 um) out of `layer` in the top cell."""
+    ly, c = _open(gds, top)
+    li = ly.find_layer(*layer)
+    r = db.Region(c.shapes(li))
+    gap = db.Region(db.Box(*(round(v / ly.dbu) for v in box)))
+    assert not (r & gap).is_empty(), f"nothing on {layer} inside {box}"
+    c.shapes(li).clear()
+    c.shapes(li).insert(r - gap)
+    ly.write(str(out))

@@ -1,0 +1,55 @@
+"""Damaged copies, each caught by the ordinary check (issue 5). Built in scratch dirs only."""
+import shutil
+
+import pytest
+
+from ovgate import paths
+from ovgate.check import drc_klayout, drc_magic, lvs
+from ovgate.devices import PCON_Y0
+from ovgate.extract import extract
+from ovgate.template import site_x
+
+import damage
+from conftest import ovgate
+
+
+def test_spacing_below_rule_fails_both_decks(tmp_path):
+    """li.space edited below the DRM in a copy of the rule table: both decks name li.3 (inv_16: its drain bar sits one li.space from the sources)."""
+    src = tmp_path / "src"
+    shutil.copytree(paths.ROOT / "ovgate", src / "ovgate")
+    rules = src / "ovgate" / "rules.py"
+    text = rules.read_text()
+    assert '"gate.length": 0.15,' in text
+    rules.write_text(text.replace('"gate.length": 0.15,', '"gate.length": 0.15,\n    "li.space": 0.12,'))
+    env = {"OVGATE_BUILD": str(tmp_path / "build")}
+    r = ovgate("draw", "ovgate__inv_16", "ovgate__tap_1", env=env, cwd=src)
+    assert r.returncode == 0, r.stderr
+    assert "li.space = 0.12 is below the DRM minimum 0.17" in r.stderr
+    r = ovgate("drc", "ovgate__inv_16", env=env, cwd=src)
+    assert r.returncode == 1
+    assert "(li.3)" in r.stderr                      # Magic, with a coordinate
+    assert "klayout sky130A_mr: li.3 at" in r.stderr  # the kit deck
+
+
+def _lvs_copy(cell, gds, tmp_path):
+    out = tmp_path / "ext"
+    out.mkdir()
+    spice, _ = extract(cell, gds=gds, outdir=out)
+    return lvs.compare(spice, cell, paths.SCHEMATICS / f"{cell}.spice", cell, out, cell)
+
+
+def test_only_contact_removed_fails_lvs(tmp_path):
+    """inv_2's input reaches its gate through one poly contact: remove it."""
+    cell = "ovgate__inv_2"
+    bad = tmp_path / f"{cell}.gds"
+    damage.remove_at(paths.gds(cell), cell, (66, 44), site_x(1), PCON_Y0 + 0.085, bad)
+    r = _lvs_copy(cell, bad, tmp_path)
+    assert not r["match"]
+
+
+@pytest.mark.parametrize("deck", [drc_magic, drc_klayout])
+def test_damage_does_not_fool_drc_on_good_cell(deck, tmp_path):
+    """Control: the untouched copy is clean, so the failures above come from the damage."""
+    from ovgate import placement
+    gds, top = placement.between_taps("ovgate__inv_2")
+    assert deck.check(gds, top, outdir=tmp_path)["count"] == 0
