@@ -52,7 +52,8 @@ signoff: setup
 # the checks build what the tests read; -k so that every failure shows up in pytest
 test: setup
 	-@$(MAKE) -k checks
-	$(PY) -m pytest -n $(J) -q -rfE
+	@$(PY) -m pytest -n $(J) -q -rfE; rc=$$?; \
+	  if [ $$rc = 5 ]; then echo "make test: pytest collected no tests" >&2; exit 1; fi; exit $$rc
 
 clean:
 	rm -rf $(B)
