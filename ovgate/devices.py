@@ -35,13 +35,14 @@ def gate_x(col):
     return site_x(col) + SITE / 2
 
 
-def diff_strip(c, kind, col0, col1, w):
-    """Diffusion from column col0 to col1 with a contact column at each; returns (y0, y1, [cut spans])."""
+def diff_strip(c, kind, col0, col1, w, contacts=None):
+    """Diffusion from column col0 to col1 with a contact column at each of `contacts`
+    (default: every column); returns (y0, y1, [cut spans in the order of contacts])."""
     y0, y1 = (N_Y0, N_Y0 + w) if kind == "n" else (P_Y1 - w, P_Y1)
     e = R["diff.enc.licon"]
     c.box("diff", site_x(col0) - HALF - e, y0, site_x(col1) + HALF + e, y1)
-    cuts = [c.contact_column("licon1", site_x(k), y0, y1, R["diff.enc.licon.1dir"])
-            for k in range(col0, col1 + 1)]
+    cols = range(col0, col1 + 1) if contacts is None else contacts
+    cuts = [c.contact_column("licon1", site_x(k), y0, y1, R["diff.enc.licon.1dir"]) for k in cols]
     return y0, y1, cuts
 
 
@@ -70,6 +71,26 @@ def pcon(c, x, y0):
 
 def gate(c, x, y0, y1):
     c.box("poly", x - L / 2, y0, x + L / 2, y1)
+
+
+def gate_to_pad(c, kind, gx0, gx1, dy0, dy1, pad_col, cut_y0):
+    """A gate of its own over diffusion dy0..dy1, contacted in the gap at site `pad_col`.
+
+    The gate spans gx0..gx1; its end nearest the pad rises (nfet) or drops (pfet) at
+    minimum length to a poly contact with cut bottom at cut_y0, so an nfet gate and a
+    pfet gate on the same line stay separate polys. Returns the li1 pad box.
+    """
+    e1, end = R["poly.enc.licon.1dir"], R["poly.endcap"]
+    c.box("poly", gx0, dy0 - end, gx1, dy1 + end)
+    pad = pcon(c, site_x(pad_col), cut_y0)
+    bar_y0, bar_y1 = cut_y0 - e1, cut_y0 + LIC + e1
+    rx0 = gx0 if site_x(pad_col) < gx0 else gx1 - L
+    if kind == "n":
+        c.box("poly", rx0, dy1, rx0 + L, bar_y1)
+    else:
+        c.box("poly", rx0, bar_y0, rx0 + L, dy0)
+    c.box("poly", site_x(pad_col), bar_y0, rx0 + L / 2, bar_y1)
+    return pad
 
 
 @dataclass

@@ -21,6 +21,7 @@ DRM = {
     "diff.space": 0.27,          # difftap.3
     "nwell.enc.pdiff": 0.18,     # difftap.8
     "nwell.enc.ntap": 0.18,      # difftap.10
+    "nwell.space.ndiff": 0.34,   # difftap.9
     "nwell.width": 0.84,         # nwell.1
     "poly.width": 0.15,          # poly.1a
     "poly.space": 0.21,          # poly.2
