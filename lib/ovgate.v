@@ -1,0 +1,302 @@
+// ovgate functional models, written by `python -m ovgate verilog` from the cell registry.
+`timescale 1ns / 1ps
+
+`celldefine
+module ovgate__buf_16 (
+    X, A
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output X;
+    input A;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    wire pwrgood = 1'b1;
+`endif
+    wire X_fn = A;
+    assign X = pwrgood ? X_fn : 1'bx;
+endmodule
+`endcelldefine
+
+`celldefine
+module ovgate__buf_4 (
+    X, A
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output X;
+    input A;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    wire pwrgood = 1'b1;
+`endif
+    wire X_fn = A;
+    assign X = pwrgood ? X_fn : 1'bx;
+endmodule
+`endcelldefine
+
+`celldefine
+module ovgate__clkbuf_16 (
+    X, A
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output X;
+    input A;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    wire pwrgood = 1'b1;
+`endif
+    wire X_fn = A;
+    assign X = pwrgood ? X_fn : 1'bx;
+endmodule
+`endcelldefine
+
+`celldefine
+module ovgate__decap_8 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module ovgate__dnor8_cf (
+    Y, CLK, A0, A1, A2, A3, A4, A5, A6, A7
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input CLK;
+    input A0;
+    input A1;
+    input A2;
+    input A3;
+    input A4;
+    input A5;
+    input A6;
+    input A7;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    wire pwrgood = 1'b1;
+`endif
+    wire Y_fn = CLK & (A0|A1|A2|A3|A4|A5|A6|A7);
+    assign Y = pwrgood ? Y_fn : 1'bx;
+endmodule
+`endcelldefine
+
+`celldefine
+module ovgate__dnor8_conv (
+    Y, CLK, A0, A1, A2, A3, A4, A5, A6, A7
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input CLK;
+    input A0;
+    input A1;
+    input A2;
+    input A3;
+    input A4;
+    input A5;
+    input A6;
+    input A7;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    wire pwrgood = 1'b1;
+`endif
+    wire Y_fn = CLK & (A0|A1|A2|A3|A4|A5|A6|A7);
+    assign Y = pwrgood ? Y_fn : 1'bx;
+endmodule
+`endcelldefine
+
+`celldefine
+module ovgate__fill_1 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module ovgate__fill_2 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module ovgate__fill_4 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module ovgate__inv_16 (
+    Y, A
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input A;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    wire pwrgood = 1'b1;
+`endif
+    wire Y_fn = !A;
+    assign Y = pwrgood ? Y_fn : 1'bx;
+endmodule
+`endcelldefine
+
+`celldefine
+module ovgate__inv_2 (
+    Y, A
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input A;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    wire pwrgood = 1'b1;
+`endif
+    wire Y_fn = !A;
+    assign Y = pwrgood ? Y_fn : 1'bx;
+endmodule
+`endcelldefine
+
+`celldefine
+module ovgate__inv_4 (
+    Y, A
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input A;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    wire pwrgood = 1'b1;
+`endif
+    wire Y_fn = !A;
+    assign Y = pwrgood ? Y_fn : 1'bx;
+endmodule
+`endcelldefine
+
+`celldefine
+module ovgate__tap_1 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module ovgate__tie_1 (
+    HI, LO
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output HI;
+    output LO;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    wire pwrgood = 1'b1;
+`endif
+    wire HI_fn = 1'b1;
+    wire LO_fn = 1'b0;
+    assign HI = pwrgood ? HI_fn : 1'bx;
+    assign LO = pwrgood ? LO_fn : 1'bx;
+endmodule
+`endcelldefine

@@ -1,0 +1,241 @@
+"""One ngspice session per corner: vector checks, characterization and leakage of every cell.
+
+Every cell is instantiated from its Magic RC extraction in one deck:
+- vector instances: a PWL per input stepping through vectors.sequence(), outputs sampled
+  at the end of each step (and the delay of each output change measured);
+- characterization instances (Liberty corners only): one per logic arc and load, the
+  input rising then falling; one transient per input slew (alterparam + reset);
+- leakage instances: one per cell and input state, read by `op` with gmin lowered
+  (cookbook section 8: the default gmin swamps 0.5 V leakage).
+Results go to build/sim/<corner>/results.json.
+"""
+import itertools
+import json
+from concurrent.futures import ThreadPoolExecutor
+
+from .. import cells, paths
+from ..tools import FlowError, progress
+from . import netlist, ngspice, vectors
+
+LIBERTY_CORNERS = ("tt_025C_0v50", "tt_025C_1v80")
+# typical and both slow corners at each supply: the slower one is named in the report
+CHECK_CORNERS = LIBERTY_CORNERS + ("ss_100C_0v50", "ss_n40C_0v50", "ss_100C_1v80", "ss_n40C_1v80")
+VECTOR_KINDS = ("logic", "tie", "study")
+LEAK_KINDS = ("logic", "tie", "decap")
+VEC_LOAD = 5e-15                 # F on every vector output: a few gate inputs
+
+# time scale per supply: the 0.5 V cells are about 1000x slower (cookbook section 8)
+TIMING = {
+    1.8: dict(vec_step=10e-9, vec_edge=50e-12,
+              slews=(0.01, 0.04, 0.15, 0.5, 1.5),           # ns, 20-80 %
+              half=20e-9),
+    0.5: dict(vec_step=20e-6, vec_edge=50e-9,
+              slews=(10.0, 40.0, 150.0, 500.0, 1500.0),
+              half=30e-6),
+}
+LOAD_PER_UM = 0.1e-12            # F per um of output transistor width: the largest load
+LOAD_STEPS = (0.005, 0.02, 0.08, 0.3, 1.0)   # fractions of the largest load
+SLEW_FRACTION = 0.6              # a 20-80 % slew is 0.6 of the full linear ramp
+SETTLE = 0.1                     # first edge at this fraction of `half`
+LEAK_OPTIONS = "option gmin=1e-15 abstol=1e-15 reltol=1e-4"
+
+
+def timing(vdd):
+    return TIMING[min(TIMING, key=lambda v: abs(v - vdd))]
+
+
+def loads(cell):
+    """Load index (F) of a cell: scaled by the width driving its first output."""
+    e = cells.get(cell)
+    w = netlist.output_width(netlist.rc_netlist(cell), cell, e["outputs"][0])
+    return [round(f * w * LOAD_PER_UM, 18) for f in LOAD_STEPS]
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
+
+
+class Deck:
+    def __init__(self, corner):
+        self.section, self.temp, self.vdd = ngspice.CORNERS[corner]
+        self.corner = corner
+        self.lines, self.includes = [], set()
+        self.meas = []          # (control line or None, key) in order
+        self.n = 0
+
+    def add(self, cell, inst, nets):
+        sp = netlist.rc_netlist(cell)
+        self.includes.add(sp)
+        nets = dict(nets, VGND="0", VNB="0")
+        self.lines.append(netlist.instance(inst, cell, netlist.ports(sp, cell), nets))
+
+    def supply(self, inst):
+        """A 0 V ammeter feeding one instance's VPWR and VPB; returns its net and source."""
+        self.lines.append(f"Vp_{inst} vdd p_{inst} 0")
+        return f"p_{inst}", f"Vp_{inst}"
+
+    def measure(self, spec, key):
+        self.n += 1
+        name = f"m{self.n}"
+        self.meas.append((f"meas tran {name} {spec}", name, key))
+
+
+def add_vectors(d, cell, t):
+    e = cells.get(cell)
+    seq = vectors.sequence(cell)
+    step, edge, v = t["vec_step"], t["vec_edge"], d.vdd
+    inst = f"vec_{cell}"
+    p, _ = d.supply(inst)
+    nets = dict(VPWR=p, VPB=p)
+    for pin in e["inputs"]:
+        pts, prev = [(0, seq[0][pin] * v)], seq[0][pin]
+        for k, s in enumerate(seq[1:], 1):
+            if s[pin] != prev:
+                pts += [(k * step, prev * v), (k * step + edge, s[pin] * v)]
+                prev = s[pin]
+        net = f"{inst}_{pin}"
+        d.lines.append(f"V{net} {net} 0 {pwl(pts)}")
+        nets[pin] = net
+    for o in e["outputs"]:
+        net = f"{inst}_{o}"
+        nets[o] = net
+        d.lines.append(f"C{net} {net} 0 {VEC_LOAD:g}")
+    d.add(cell, inst, nets)
+    expect = [vectors.outputs(cell, s) for s in seq] if "function" in e else None
+    for k in range(len(seq)):
+        for o in e["outputs"]:
+            d.measure(f"find v({inst}_{o}) at={(k + 1) * step - edge:.6g}", ("vec", cell, k, o))
+            moved = [p for p in e["inputs"] if seq[k][p] != seq[k - 1][p]] if k else []
+            if moved and expect and expect[k][o] != expect[k - 1][o]:
+                # delay of each output change: from the input edge to the output crossing
+                d.measure(f"TRIG v({inst}_{moved[0]}) VAL={v / 2} TD={k * step:.6g} CROSS=1 "
+                          f"TARG v({inst}_{o}) VAL={v / 2} TD={k * step:.6g} CROSS=1", ("vdelay", cell, k, o))
+    return len(seq) * step
+
+
+def add_arcs(d, cell, t):
+    """Characterization instances of one cell: per arc and load, input rises at t1, falls at t2."""
+    v, half = d.vdd, t["half"]
+    t1, t2 = SETTLE * half, (1 + SETTLE) * half
+    ramp = f"slew*1e-9/{SLEW_FRACTION}"
+    for a, (pin, out, sense, side) in enumerate(vectors.arcs(cell)):
+        for j, cl in enumerate(loads(cell)):
+            inst = f"ch_{cell}_{a}_{j}"
+            p, vp = d.supply(inst)
+            nets = dict(VPWR=p, VPB=p, **{pin: f"{inst}_in", out: f"{inst}_out"})
+            for s, val in side.items():
+                nets[s] = "vdd" if val else "0"
+            for o in cells.get(cell)["outputs"]:
+                if o not in nets:
+                    nets[o] = f"{inst}_{o}"
+                    d.lines.append(f"C{inst}_{o} {inst}_{o} 0 {VEC_LOAD:g}")
+            d.lines.append(f"Vin_{inst} {inst}_in 0 PWL(0 0 {t1:.6g} 0 {{{t1:.6g}+{ramp}}} {v} "
+                           f"{t2:.6g} {v} {{{t2:.6g}+{ramp}}} 0)")
+            d.lines.append(f"Cl_{inst} {inst}_out 0 {cl:.6g}")
+            d.add(cell, inst, nets)
+            i, o = f"v({inst}_in)", f"v({inst}_out)"
+            out_first = "RISE" if sense == "positive_unate" else "FALL"
+            out_second = "FALL" if out_first == "RISE" else "RISE"
+            key = (cell, a, j)
+            for edge_in, edge_out, t0, t9 in (("RISE", out_first, t1, t2), ("FALL", out_second, t2, t2 + half)):
+                d.measure(f"TRIG {i} VAL={v / 2} {edge_in}=1 TARG {o} VAL={v / 2} {edge_out}=1",
+                          ("delay", *key, edge_out.lower()))
+                lo, hi = 0.2 * v, 0.8 * v
+                if edge_out == "RISE":
+                    spec = f"TRIG {o} VAL={lo} RISE=1 TARG {o} VAL={hi} RISE=1"
+                else:
+                    spec = f"TRIG {o} VAL={hi} FALL=1 TARG {o} VAL={lo} FALL=1"
+                d.measure(spec, ("tran", *key, edge_out.lower()))
+                d.measure(f"INTEG i({vp}) FROM={t0:.6g} TO={t9:.6g}", ("qsup", *key, edge_out.lower()))
+                d.measure(f"INTEG i(Vin_{inst}) FROM={t0:.6g} TO={t9:.6g}", ("qin", *key, edge_in.lower()))
+
+
+def add_leakage(d, cell):
+    e = cells.get(cell)
+    states = list(itertools.product((0, 1), repeat=len(e["inputs"])))
+    rows = []
+    for k, st in enumerate(states):
+        inst = f"lk_{cell}_{k}"
+        p, vp = d.supply(inst)
+        nets = dict(VPWR=p, VPB=p, **{pin: ("vdd" if b else "0") for pin, b in zip(e["inputs"], st)})
+        for o in e["outputs"]:
+            nets[o] = f"{inst}_{o}"
+        d.add(cell, inst, nets)
+        rows.append((dict(zip(e["inputs"], st)), vp))
+    return rows
+
+
+def build(corner, characterize):
+    """The deck text and what its RESULT lines mean."""
+    d = Deck(corner)
+    t = timing(d.vdd)
+    vec_cells = cells.names(VECTOR_KINDS)
+    vec_stop = max(add_vectors(d, c, t) for c in vec_cells)
+    vec_meas = d.meas
+    d.meas = []
+    char_cells = cells.names(("logic",)) if characterize else []
+    for c in char_cells:
+        add_arcs(d, c, t)
+    char_meas = d.meas
+    leak = {c: add_leakage(d, c) for c in cells.names(LEAK_KINDS)}
+
+    ctl = [".control", "set noaskquit"]
+    if char_meas:
+        for s in t["slews"]:
+            stop = (2 + SETTLE) * t["half"]
+            ctl += [f"alterparam slew = {s}", "reset", f"tran {stop / 4000:.4g} {stop:.4g} 0 {stop / 400:.4g}"]
+            for spec, name, key in char_meas:
+                ctl += [spec, f'echo "RESULT k={"/".join(map(str, key))}/{s} v=$&{name}"']
+    ctl += [f"tran {t['vec_step'] / 400:.4g} {vec_stop:.4g} 0 {t['vec_step'] / 100:.4g}"]
+    for spec, name, key in vec_meas:
+        ctl += [spec, f'echo "RESULT k={"/".join(map(str, key))} v=$&{name}"']
+    ctl += [LEAK_OPTIONS, "op"]
+    for c, rows in leak.items():
+        for k, (_, vp) in enumerate(rows):
+            ctl.append(f'echo "RESULT k=leak/{c}/{k} v=$&i({vp})"')
+    ctl += ["quit", ".endc"]
+
+    text = [f"* ovgate corner {corner}", ngspice.header(d.section).strip(), f".temp {d.temp}",
+            f".param vdd={d.vdd} slew={t['slews'][0]}", "Vdd vdd 0 {vdd}"]
+    text += [f".include {p}" for p in sorted(d.includes)]
+    text += d.lines + ctl + [".end", ""]
+    meta = dict(corner=corner, vdd=d.vdd, temp=d.temp, timing=t, vec_cells=vec_cells,
+                char_cells=char_cells, loads={c: loads(c) for c in char_cells},
+                arcs={c: vectors.arcs(c) for c in char_cells},
+                sequences={c: vectors.sequence(c) for c in vec_cells},
+                leak_states={c: [s for s, _ in rows] for c, rows in leak.items()})
+    return "\n".join(text), meta
+
+
+def run(corner, characterize):
+    """Simulate one corner; returns the results dict (also written to build/sim/<corner>/)."""
+    deck, meta = build(corner, characterize)
+    wd = paths.stage_dir("sim", corner)
+    rows, _ = ngspice.session(deck, wd, name=corner)
+    values = {r["k"]: r["v"] for r in rows}
+    bad = [k for k, v in values.items() if not isinstance(v, float)]
+    if bad:
+        raise FlowError(f"{corner}: measure {bad[0]} gave no number ({len(bad)} such; log {wd / corner}.log)")
+    res = dict(meta, values=values)
+    (wd / "results.json").write_text(json.dumps(res, indent=0, sort_keys=True))
+    return res
+
+
+def load(corner):
+    p = paths.BUILD / "sim" / corner / "results.json"
+    if not p.exists():
+        raise FlowError(f"{corner}: no simulation results {p}; run 'python -m ovgate sim'")
+    return json.loads(p.read_text())
+
+
+def run_all(corners, characterize=(), jobs=8):
+    """Run several corners in parallel sessions (one session per corner)."""
+    def one(c):
+        import time
+        t0 = time.time()
+        r = run(c, c in characterize)
+        r["seconds"] = round(time.time() - t0, 1)
+        progress(f"sim {c}: {len(r['values'])} results in {r['seconds']} s")
+        return c, r
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        return dict(ex.map(one, corners))

@@ -1,0 +1,47 @@
+"""The extracted RC netlists that every bench simulates, and how to instantiate them."""
+import re
+
+from .. import paths
+from ..tools import FlowError
+
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+
+
+def rc_netlist(cell):
+    p = paths.BUILD / "ext" / cell / f"{cell}_rc.spice"
+    if not p.exists():
+        raise FlowError(f"{cell}: no RC extraction {p}; run 'python -m ovgate extract {cell}'")
+    return p
+
+
+def ports(spice, subckt):
+    """Port names of `subckt` in a SPICE file (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", spice.read_text())
+    m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise FlowError(f"{subckt}: no .subckt {subckt} in {spice}")
+    return m.group(1).split()
+
+
+def instance(name, subckt, port_list, nets):
+    """An X line connecting ports by name; every port must be given a net."""
+    missing = [p for p in port_list if p not in nets]
+    if missing:
+        raise FlowError(f"{subckt}: ports {missing} not connected in bench instance {name}")
+    return f"X{name} {' '.join(nets[p] for p in port_list)} {subckt}"
+
+
+def output_width(spice, subckt, pin):
+    """Total width (um) of the transistors with a terminal on `pin`: the drive strength
+    the load indices scale with."""
+    total = 0.0
+    for line in re.sub(r"\n\+", " ", spice.read_text()).splitlines():
+        f = line.split()
+        if f and f[0].upper().startswith("X") and len(f) > 5 and "fet" in line:
+            terms = [t.split(".")[0] for t in (f[1], f[3])]
+            w = re.search(r"\bw=([\d.eE+-]+)", line)
+            if pin in terms and w:
+                total += float(w.group(1))
+    if total == 0:
+        raise FlowError(f"{subckt}: no transistor drives output {pin} in {spice}")
+    return total

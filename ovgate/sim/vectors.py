@@ -1,0 +1,81 @@
+"""Cell functions and the input vectors that exercise them.
+
+The registry writes functions as Verilog expressions (`!A`, `~A`, `A&B`, `A|B`, `A^B`,
+`1'b1`). Liberty, Verilog and Python give these operators the same precedence
+(unary > & > ^ > |), so only the spelling of NOT and of constants needs translating.
+
+Logic cells get, for every input state, each single-input flip from that state: every
+input transition in both directions. Study (domino) cells get precharge/evaluate cycles:
+all inputs low, then each input high alone, each evaluated while the clock is high.
+"""
+import itertools
+import re
+
+from .. import cells
+
+
+def liberty_function(expr):
+    return re.sub(r"1'b([01])", r"\1", expr).replace("~", "!")
+
+
+def evaluate(expr, values):
+    """Value (0/1) of a function string for a dict of 0/1 pin values."""
+    py = liberty_function(expr).replace("!", "~")
+    return eval(py, {"__builtins__": {}}, dict(values)) & 1
+
+
+def outputs(cell, values):
+    return {o: evaluate(f, values) for o, f in cells.get(cell)["function"].items()}
+
+
+def clock_pin(cell):
+    """The precharge clock of a study cell: the entry's `clock`, else CLK."""
+    e = cells.get(cell)
+    clk = e.get("clock", "CLK")
+    if clk not in e["inputs"]:
+        raise ValueError(f"{cell}: study cell has no clock input '{clk}' (inputs {e['inputs']})")
+    return clk
+
+
+def sequence(cell):
+    """Input states in order: a list of {pin: 0/1}. The first state is the start state."""
+    e = cells.get(cell)
+    ins = e["inputs"]
+    if e["kind"] == "study":
+        clk = clock_pin(cell)
+        data = [p for p in ins if p != clk]
+        low = {p: 0 for p in data}
+        seq = []
+        for hot in [None] + data:
+            pattern = dict(low, **({hot: 1} if hot else {}))
+            seq += [dict(low, **{clk: 0}), dict(pattern, **{clk: 0}), dict(pattern, **{clk: 1}),
+                    dict(low, **{clk: 0})]
+        return seq
+    if not ins:
+        return [{}]
+    seq = []
+    for state in itertools.product((0, 1), repeat=len(ins)):
+        base = dict(zip(ins, state))
+        for p in ins:
+            seq += [base, dict(base, **{p: 1 - base[p]})]
+    # drop immediate repeats: they add time, not transitions
+    return [s for i, s in enumerate(seq) if i == 0 or s != seq[i - 1]]
+
+
+def arcs(cell):
+    """Timing arcs of a logic cell: (input, output, sense, side-input values).
+
+    Side inputs take the first assignment under which the output follows the input.
+    """
+    e = cells.get(cell)
+    found = []
+    for out, f in e["function"].items():
+        for pin in e["inputs"]:
+            others = [p for p in e["inputs"] if p != pin]
+            for state in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, state))
+                lo, hi = evaluate(f, dict(side, **{pin: 0})), evaluate(f, dict(side, **{pin: 1}))
+                if lo != hi:
+                    found.append((pin, out, "positive_unate" if hi else "negative_unate", side))
+                    break
+    return found

@@ -1,0 +1,76 @@
+"""Vector check: the sampled outputs of each corner's simulation against the Verilog model.
+
+Icarus Verilog runs lib/ovgate.v (as regenerated from the registry) on the same vector
+sequences; every sample must equal the model's value and lie within 10 % of a rail.
+"""
+import json
+
+from .. import cells, paths
+from ..tools import run
+from ..views import verilog
+
+SWING = 0.1        # a sample must be within this fraction of VDD from its rail
+
+
+def testbench(seqs):
+    """One Verilog testbench applying every cell's sequence, printing each output per step."""
+    lines = ["`timescale 1ns / 1ps", "module tb;"]
+    body = []
+    for c, seq in seqs.items():
+        e = cells.get(c)
+        u = c.replace("ovgate__", "")
+        lines += [f"    reg {u}_{p};" for p in e["inputs"]] + [f"    wire {u}_{o};" for o in e["outputs"]]
+        conn = ", ".join(f".{p}({u}_{p})" for p in e["inputs"] + e["outputs"])
+        lines.append(f"    {c} {u} ({conn});")
+        body.append(f"        // {c}")
+        for k, s in enumerate(seq):
+            body += [f"        {u}_{p} = {v};" for p, v in s.items()]
+            body.append("        #10;")
+            body += [f'        $display("VEC {c} {k} {o} %b", {u}_{o});' for o in e["outputs"]]
+    return "\n".join(lines + ["    initial begin"] + body + ["        $finish;", "    end", "endmodule", ""])
+
+
+def model_values(seqs):
+    """{(cell, step, output): '0'|'1'|'x'} from Icarus."""
+    wd = paths.stage_dir("sim", "verilog")
+    (wd / "ovgate.v").write_text(verilog.text())
+    (wd / "tb.v").write_text(testbench(seqs))
+    run(["iverilog", "-g2005", "-o", "tb.vvp", "ovgate.v", "tb.v"], cwd=wd, log=wd / "iverilog.log")
+    out = run(["vvp", "-n", "tb.vvp"], cwd=wd, log=wd / "vvp.log")
+    vals = {}
+    for line in out.splitlines():
+        if line.startswith("VEC "):
+            _, c, k, o, v = line.split()
+            vals[(c, int(k), o)] = v
+    return vals
+
+
+def check(results):
+    """Compare every corner's samples with the model. Returns a list of failure strings
+    (each naming cell, corner, step, output) and writes build/sim/vectors.json."""
+    seqs = {}
+    for res in results.values():
+        seqs.update(res["sequences"])
+    model = model_values(seqs)
+    fails, summary = [], {}
+    for corner, res in results.items():
+        vdd = res["vdd"]
+        for c in res["vec_cells"]:
+            n = 0
+            for k, s in enumerate(res["sequences"][c]):
+                for o in cells.get(c)["outputs"]:
+                    got = res["values"][f"vec/{c}/{k}/{o}"]
+                    want = model.get((c, k, o))
+                    logic = 1 if got > vdd / 2 else 0
+                    where = f"{c} {corner} step {k} inputs {s} {o}={got:.4g} V"
+                    if want not in ("0", "1"):
+                        fails.append(f"{where}: Verilog model gives {want}")
+                    elif logic != int(want):
+                        fails.append(f"{where}: model says {want}")
+                    elif abs(got - logic * vdd) > SWING * vdd:
+                        fails.append(f"{where}: not within {SWING:.0%} of the rail")
+                    n += 1
+            summary.setdefault(c, {})[corner] = n
+    (paths.stage_dir("sim") / "vectors.json").write_text(
+        json.dumps(dict(samples=summary, failures=fails), indent=1, sort_keys=True))
+    return fails
