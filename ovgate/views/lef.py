@@ -77,7 +77,7 @@ def _macro(text, name):
 
 def header():
     w, h = TEMPLATE["site.width"], TEMPLATE["row.height"]
-    return ("VERSION 5.7 ;\n  NOWIREEXTENSIONATPIN ON ;\n  DIVIDERCHAR \"/\" ;\n  BUSBITCHARS \"[]\" ;\n"
+    return ("VERSION 5.7 ;\n  DIVIDERCHAR \"/\" ;\n  BUSBITCHARS \"[]\" ;\n"
             f"SITE {SITE}\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE {w:.3f} BY {h:.3f} ;\nEND {SITE}\n")
 
 

@@ -1,0 +1,206 @@
+"""Stage block: place and route blocks/<block>/ with OpenROAD, merge to GDS, and sign it off.
+
+build/block/<block>/: <block>.def, <block>.spef, <block>.v (STA), <block>_pg.v (LVS),
+<block>.gds (merged), drc/, ext/, lvs, sta_<corner>.log, results.json.
+reports/block_<block>.md is the short committed summary.
+"""
+import json
+import re
+import time
+
+from .. import cells, paths
+from ..check import drc_klayout, drc_magic, lvs
+from ..tools import FlowError, progress, run
+from ..views.lef import row_cells
+from . import gds, netlist
+
+BLOCKS = paths.ROOT / "blocks"
+CORNERS = ("0v50", "1v80")
+PHYSICAL_KINDS = ("tap", "fill", "decap")     # no logic: kept out of the STA netlist
+RCX_RULES = paths.PDK / "libs.tech/openlane/rules.openrcx.sky130A.nom.calibre"
+
+
+def liberty(corner, lib_dir=None):
+    return ((lib_dir or paths.LIB) / f"ovgate__tt_025C_{corner}.lib").resolve()
+
+
+def fill_cells():
+    """Fillers and decaps for filler_placement, widest first (it fills each gap greedily)."""
+    def width(n):
+        return float(re.search(r"(\d+)$", n).group(1))
+    return sorted(cells.names(("fill", "decap")), key=lambda n: (-width(n), cells.get(n)["kind"] != "decap"))
+
+
+def _inputs(block, lib_dir):
+    src = BLOCKS / block
+    need = [src / "pnr.tcl", src / "sta.tcl", src / f"{block}.v", paths.LIB / "ovgate.lef"]
+    need += [liberty(c, lib_dir) for c in CORNERS] + [paths.gds(n) for n in row_cells()]
+    missing = [str(p) for p in need if not p.exists()]
+    if missing:
+        raise FlowError("block inputs missing (run 'python -m ovgate draw' and 'lef', and make the "
+                        f"Liberty): {', '.join(missing)}")
+    return src
+
+
+def place_and_route(block, src, out, lib_dir):
+    env = dict(__import__("os").environ,
+               TECH_LEF=str(paths.TECH_LEF), CELL_LEF=str(paths.LIB / "ovgate.lef"),
+               LIBERTY=str(liberty(CORNERS[0], lib_dir)), NETLIST=str(src / f"{block}.v"), OUT=str(out),
+               TAP_CELL=cells.names(("tap",))[0], FILL_CELLS=" ".join(fill_cells()),
+               PHYSICAL_CELLS=" ".join(cells.names(PHYSICAL_KINDS)), RCX_RULES=str(RCX_RULES))
+    log = run(["openroad", "-no_init", "-exit", str(src / "pnr.tcl")], cwd=out, env=env,
+              log=out / "pnr.log")
+    if "PNR_DONE" not in log:
+        raise FlowError(f"openroad stopped before the end of pnr.tcl (see {out / 'pnr.log'})")
+    area = re.search(r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization", log)
+    core = re.search(r"CORE_AREA \{?(\S+) (\S+) (\S+) (\S+)\}?", log)
+    x0, y0, x1, y1 = (float(v) for v in core.groups())
+    return dict(drt_violations=int(re.search(r"^DRT_VIOLATIONS (\d+)", log, re.M).group(1)),
+                placement_errors=len(re.findall(r"\[ERROR DPL-", log)),
+                antenna_violations=sum(int(v) for v in re.findall(r"ANT-000[12]\] Found (\d+)", log)),
+                cell_area_um2=float(area.group(1)), utilisation_pct=float(area.group(2)),
+                core_um=[round(x1 - x0, 3), round(y1 - y0, 3)], warnings=sorted(set(
+                    l for l in log.splitlines() if "[WARNING" in l)))
+
+
+def static_timing(block, src, out, corner, lib_dir):
+    env = dict(__import__("os").environ, LIBERTY=str(liberty(corner, lib_dir)),
+               NETLIST=str(out / f"{block}.v"), SPEF=str(out / f"{block}.spef"), CORNER=corner)
+    log = run(["sta", "-no_init", "-exit", str(src / "sta.tcl")], cwd=out, env=env,
+              log=out / f"sta_{corner}.log")
+    if "STA_DONE" not in log:
+        raise FlowError(f"sta stopped early at {corner} (see {out / f'sta_{corner}.log'})")
+    sections = dict(re.findall(r"^(WORST_DATA_PATH|CLOCK_TREE_MAX|CLOCK_TREE_MIN)\n(.*?)(?=^[A-Z_]+\n|^worst slack)",
+                               log, re.M | re.S))
+
+    def path(text):
+        """Startpoint, endpoint, and arrival measured from the launching clock edge, ns."""
+        launch = float(re.search(r"^\s+[\d.]+\s+([\d.]+)\s+clock clk \((?:rise|fall) edge\)", text, re.M).group(1))
+        arrival = float(re.search(r"([\d.]+)\s+data arrival time", text).group(1))
+        return dict(start=re.search(r"Startpoint: (\S+)", text).group(1),
+                    end=re.search(r"Endpoint: (\S+)", text).group(1),
+                    delay_ns=round(arrival - launch, 3),
+                    slack_ns=float(re.search(r"(-?[\d.]+)\s+slack", text).group(1)))
+    # the PDN's top-level VPWR/VGND pins are inout ports without timing: not endpoints to constrain
+    supply_only = re.compile(r"^Warning: There are \d+ unconstrained endpoints\.\n((?:  (?:VPWR|VGND)\n)+)(?!  )", re.M)
+    warn = [l for l in supply_only.sub("", log).splitlines() if re.match(r"(Warning|Error)", l)]
+    return dict(corner=corner, liberty=str(liberty(corner, lib_dir)), worst_data=path(sections["WORST_DATA_PATH"]),
+                clock_tree_max=path(sections["CLOCK_TREE_MAX"]), clock_tree_min=path(sections["CLOCK_TREE_MIN"]),
+                worst_slack_ns=float(re.search(r"worst slack max (-?[\d.]+)", log).group(1)), warnings=warn)
+
+
+# device-level extraction only: the cell stage's extresist pass crashes Magic on a whole block
+EXTRACT_TCL = r"""
+proc run {args} { if {[catch {uplevel 1 $args} e]} { puts "TCL_ERROR in '$args': $e" } }
+gds readonly true
+run gds read {%(gds)s}
+run load %(top)s
+select top cell
+run extract path ext
+run extract all
+run ext2spice lvs
+run ext2spice -p ext -o {%(top)s.spice}
+puts EXTRACT_DONE
+quit -noprompt
+"""
+
+
+def extract_devices(top, gds_path, outdir):
+    (outdir / "ext").mkdir(parents=True, exist_ok=True)
+    tcl = outdir / "extract.tcl"
+    tcl.write_text(EXTRACT_TCL % dict(gds=gds_path.resolve(), top=top))
+    log = run(["magic", "-dnull", "-noconsole", "-rcfile", str(paths.MAGICRC), str(tcl)],
+              cwd=outdir, log=outdir / "extract.log")
+    if "EXTRACT_DONE" not in log or "TCL_ERROR" in log:
+        raise FlowError(f"{top}: Magic extraction of {gds_path} failed (see {outdir / 'extract.log'})")
+    return outdir / f"{top}.spice"
+
+
+def layout_vs_netlist(block, layout_gds, pg_verilog, outdir):
+    """Magic extraction of the layout against the routed netlist expanded with the schematics."""
+    ext_spice = extract_devices(block, layout_gds, outdir)
+    source = netlist.to_spice(pg_verilog, block, outdir / f"{block}_source.spice")
+    return lvs.compare(ext_spice, block, source, block, outdir, block)
+
+
+def instance_counts(block, out):
+    _, insts = netlist.parse((out / f"{block}_pg.v").read_text(), block)
+    counts = {}
+    for cell, _, _ in insts:
+        counts[cell] = counts.get(cell, 0) + 1
+    return dict(sorted(counts.items()))
+
+
+def flow(block="rowcells", lib_dir=None):
+    src = _inputs(block, lib_dir)
+    out = paths.stage_dir("block", block)
+    res, times = dict(block=block), {}
+    t0 = time.time()
+
+    def stage(name, fn, *args):
+        progress(f"block {block}: {name}")
+        t = time.time()
+        r = fn(*args)
+        times[name] = round(time.time() - t, 2)
+        return r
+    res["pnr"] = stage("openroad place and route", place_and_route, block, src, out, lib_dir)
+    merged = out / f"{block}.gds"
+    stage("merge DEF + cell GDS", gds.merge, out / f"{block}.def", block, paths.LIB / "ovgate.lef",
+          row_cells(), merged)
+    (out / "drc").mkdir(exist_ok=True)
+    res["drc_magic"] = stage("Magic DRC", drc_magic.check, merged, block, out / "drc")["count"]
+    res["drc_klayout"] = stage("KLayout DRC", drc_klayout.check, merged, block, out / "drc")["count"]
+    res["lvs"] = stage("extract + netgen LVS", layout_vs_netlist, block, merged, out / f"{block}_pg.v",
+                       out / "lvs")
+    res["sta"] = {c: stage(f"OpenSTA {c}", static_timing, block, src, out, c, lib_dir) for c in CORNERS}
+    res["instances"] = instance_counts(block, out)
+    times["total"] = round(time.time() - t0, 2)
+    res["seconds"] = times
+    (out / "results.json").write_text(json.dumps(res, indent=1))
+    return res
+
+
+def _rel(p):
+    p = __import__("pathlib").Path(p)
+    return str(p.relative_to(paths.ROOT)) if p.is_relative_to(paths.ROOT) else str(p)
+
+
+def report(res, out=None):
+    """reports/block_<block>.md: the short committed summary of one run."""
+    block, pnr = res["block"], res["pnr"]
+    out = out or paths.REPORTS / f"block_{block}.md"
+    lines = [f"# Routed block `{block}`", "",
+             f"Written by `python -m ovgate block` from blocks/{block}/ (OpenROAD, Magic, KLayout, netgen, "
+             "OpenSTA); numbers from one run.", "",
+             "## Sign-off", "", "| check | result |", "|---|---|"]
+    lines += [f"| {name} | {'pass' if ok else '**FAIL**'} |" for name, ok in passed(res).items()]
+    lines += ["", "## Size", "",
+              f"- core {pnr['core_um'][0]} x {pnr['core_um'][1]} um; cell area {pnr['cell_area_um2']:g} um^2 "
+              f"(logic and taps), utilisation {pnr['utilisation_pct']:g} %",
+              f"- detailed-route violations {pnr['drt_violations']}, antenna violations {pnr['antenna_violations']}, "
+              f"Magic drc(full) {res['drc_magic']}, KLayout sky130A_mr {res['drc_klayout']}", "",
+              "| cell | instances |", "|---|---|"]
+    lines += [f"| {c} | {n} |" for c, n in res["instances"].items()]
+    lines += [f"| total | {sum(res['instances'].values())} |", "", "## Timing (OpenSTA, SPEF from openroad extract_parasitics)",
+              "", "| corner | Liberty | worst data path | delay | clock tree clk->gclk (min..max) | warnings |",
+              "|---|---|---|---|---|---|"]
+    for c, t in res["sta"].items():
+        d, lo, hi = t["worst_data"], t["clock_tree_min"], t["clock_tree_max"]
+        lines.append(f"| {c} | {_rel(t['liberty'])} | {d['start']} -> {d['end']} | {d['delay_ns']:g} ns | "
+                     f"{lo['delay_ns']:g}..{hi['delay_ns']:g} ns | {len(t['warnings'])} |")
+    lines += ["", "## Run time (wall, s)", "", "| stage | s |", "|---|---|"]
+    lines += [f"| {k} | {v} |" for k, v in res["seconds"].items()]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def passed(res):
+    """Every sign-off condition of the block, by name (True = held)."""
+    return {"detailed route 0 violations": res["pnr"]["drt_violations"] == 0,
+            "check_placement clean": res["pnr"]["placement_errors"] == 0,
+            "antenna 0 violations": res["pnr"]["antenna_violations"] == 0,
+            "Magic drc(full) 0": res["drc_magic"] == 0,
+            "KLayout sky130A_mr 0": res["drc_klayout"] == 0,
+            "LVS match": res["lvs"]["match"],
+            **{f"STA {c} no warnings": not s["warnings"] for c, s in res["sta"].items()}}

@@ -1,0 +1,76 @@
+"""Issue 6: the routed block. Results come from `python -m ovgate block` (build/block/rowcells/);
+the damaged copy is cut, extracted and compared here, in a private directory."""
+import re
+
+import pytest
+
+from ovgate import cells, paths
+from ovgate.block import flow, gds
+from ovgate.views.lef import row_cells
+
+from conftest import load_json
+
+BLOCK = "rowcells"
+OUT = paths.BUILD / "block" / BLOCK
+
+
+@pytest.fixture(scope="module")
+def res():
+    return load_json(OUT / "results.json")
+
+
+def test_netlist_uses_every_logic_cell():
+    """Taps, fillers and decaps come from the flow; every cell with logic must be in the netlist."""
+    text = (flow.BLOCKS / BLOCK / f"{BLOCK}.v").read_text()
+    used = set(re.findall(r"^\s*(ovgate__\w+)\s", text, re.M))
+    assert used == set(cells.names(("logic", "tie")))
+
+
+def test_routed_block_has_every_row_cell(res):
+    assert set(res["instances"]) == set(row_cells())
+    assert 50 <= sum(res["instances"].values()) <= 500
+
+
+def test_detailed_route_clean(res):
+    assert res["pnr"]["drt_violations"] == 0
+    assert res["pnr"]["antenna_violations"] == 0
+
+
+def test_placement_clean(res):
+    assert res["pnr"]["placement_errors"] == 0
+
+
+@pytest.mark.parametrize("deck", ["drc_magic", "drc_klayout"])
+def test_merged_gds_drc_clean(res, deck):
+    assert res[deck] == 0, load_json(OUT / "drc" / f"{BLOCK}.{deck[4:]}.json")["violations"][:5]
+
+
+def test_lvs_matches_routed_netlist(res):
+    assert res["lvs"]["match"], res["lvs"]["detail"]
+    out = (OUT / "lvs" / f"{BLOCK}.lvs.out").read_text()
+    assert "Final result: Circuits match uniquely." in out
+
+
+@pytest.mark.parametrize("corner", flow.CORNERS)
+def test_sta_with_our_liberty(res, corner):
+    t = res["sta"][corner]
+    assert t["liberty"] == str(flow.liberty(corner)), "timed with a Liberty other than lib/"
+    assert not t["warnings"], t["warnings"]
+    assert t["worst_data"]["delay_ns"] > 0 and t["clock_tree_max"]["delay_ns"] > 0
+
+
+def test_low_voltage_is_slower(res):
+    s = res["sta"]
+    assert s["0v50"]["worst_data"]["delay_ns"] > 10 * s["1v80"]["worst_data"]["delay_ns"]
+
+
+def test_flow_time(res):
+    assert res["seconds"]["total"] < 300
+
+
+def test_cut_wire_fails_lvs(tmp_path):
+    """Damaged copy: a 0.4 um gap in the longest routed met2 wire must break LVS."""
+    cut = tmp_path / f"{BLOCK}.gds"
+    gds.cut_longest_wire(OUT / f"{BLOCK}.gds", BLOCK, cut)
+    r = flow.layout_vs_netlist(BLOCK, cut, OUT / f"{BLOCK}_pg.v", tmp_path)
+    assert not r["match"], "LVS still matches with a routed wire cut"
