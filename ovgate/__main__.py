@@ -106,6 +106,39 @@ def cmd_lef(args):
     return 1 if r["count"] else 0
 
 
+def cmd_sim(args):
+    from .char import liberty
+    from .sim import corner, verify
+    corners = args.corners.split(",") if args.corners else corner.CHECK_CORNERS
+    results = corner.run_all(corners, characterize=[c for c in corners if c in corner.LIBERTY_CORNERS],
+                             jobs=args.jobs)
+    for c, r in results.items():
+        if r["char_cells"]:
+            progress(f"liberty {c} -> {liberty.write(r)}")
+    fails = verify.check(results)
+    for f in fails:
+        print(f"vectors: {f}", file=sys.stderr)
+    progress(f"vectors: {len(fails)} failures over {len(results)} corners (build/sim/vectors.json)")
+    return 1 if fails else 0
+
+
+def cmd_lib(args):
+    import shutil
+    from . import paths
+    from .char import liberty
+    from .sim import corner
+    for c in corner.LIBERTY_CORNERS:
+        out = liberty.write(corner.load(c))
+        if args.install:
+            shutil.copy(out, paths.LIB / out.name)
+        progress(f"liberty {c} -> {out}{' (installed in lib/)' if args.install else ''}")
+
+
+def cmd_verilog(args):
+    from .views import verilog
+    progress(f"verilog -> {verilog.write()}")
+
+
 def cmd_block(args):
     from pathlib import Path
     from .block import flow
@@ -142,6 +175,15 @@ def main(argv=None):
     s = sub.add_parser("lef", help="write lib/ovgate.lef (row cells) and check it against the GDS")
     s.add_argument("--out", help="write here instead of lib/ovgate.lef (e.g. build/lef/ovgate.lef)")
     s.set_defaults(fn=cmd_lef)
+    s = sub.add_parser("sim", help="one ngspice session per corner: vectors, characterization, leakage")
+    s.add_argument("--corners", help="comma-separated corners (default: typical and slow at 0.5 and 1.8 V)")
+    s.add_argument("--jobs", type=int, default=8, help="sessions run at once")
+    s.set_defaults(fn=cmd_sim)
+    s = sub.add_parser("lib", help="Liberty from the last 'sim' results into build/lib")
+    s.add_argument("--install", action="store_true", help="also copy into lib/")
+    s.set_defaults(fn=cmd_lib)
+    s = sub.add_parser("verilog", help="write lib/ovgate.v from the registry")
+    s.set_defaults(fn=cmd_verilog)
     s = sub.add_parser("block", help="place and route blocks/<block> with OpenROAD, merge, DRC, LVS, STA, report")
     s.add_argument("block", nargs="?", default="rowcells")
     s.add_argument("--lib-dir", help="directory of the Liberty files (default lib/)")
