@@ -41,7 +41,7 @@ def rows():
             magic=m["count"] if m else None, klayout=k["count"] if k else None,
             lvs=("match" if lvs["match"] else "MISMATCH") if lvs else
                 ("n/a (no devices)" if e["kind"] in ("tap", "fill") else None),
-            xor=f"{x['score']:.3f} ({x['closest'].split('__')[-1]})" if x else None))
+            xor=f"{x['score']:.3f} ({x['closest'].removeprefix('sky130_fd_sc_')})" if x else None))
     return out
 
 

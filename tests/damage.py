@@ -31,3 +31,16 @@ def cut(gds, top, layer, box, out):
     c.shapes(li).clear()
     c.shapes(li).insert(r - gap)
     ly.write(str(out))
+
+
+def swap_labels(gds, top, a, b, out):
+    """Swap two pin labels (every text layer): the layout's two inputs trade places."""
+    ly, c = _open(gds, top)
+    n = 0
+    for li in ly.layer_indexes():
+        for s in c.shapes(li).each():
+            if s.is_text() and s.text_string in (a, b):
+                s.text_string = b if s.text_string == a else a
+                n += 1
+    assert n >= 2, f"labels {a}/{b} not found in {top}"
+    ly.write(str(out))

@@ -53,3 +53,20 @@ def test_damage_does_not_fool_drc_on_good_cell(deck, tmp_path):
     from ovgate import placement
     gds, top = placement.between_taps("ovgate__inv_2")
     assert deck.check(gds, top, outdir=tmp_path)["count"] == 0
+
+
+def test_inner_node_cut_fails_lvs(tmp_path):
+    """buf_4's inner node: the li1 link from the first stage's drain to the second's input."""
+    cell = "ovgate__buf_4"
+    bad = tmp_path / f"{cell}.gds"
+    x = site_x(3)   # the empty column between the two stages (devices.chain)
+    damage.cut(paths.gds(cell), cell, (67, 20), (x - 0.1, PCON_Y0 - 0.2, x + 0.1, PCON_Y0 + 0.4), bad)
+    assert not _lvs_copy(cell, bad, tmp_path)["match"]
+
+
+def test_inputs_swapped_fails_lvs(tmp_path):
+    """CLK and A0 of the domino NOR trade labels: an asymmetric swap netgen must see."""
+    cell = "ovgate__dnor8_cf"
+    bad = tmp_path / f"{cell}.gds"
+    damage.swap_labels(paths.gds(cell), cell, "CLK", "A0", bad)
+    assert not _lvs_copy(cell, bad, tmp_path)["match"]

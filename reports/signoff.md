@@ -4,9 +4,19 @@ Each cell placed between two `ovgate__tap_1` cells; Magic `drc(full)` and the ki
 
 | cell | kind | width um | area um2 | devices | Magic DRC | KLayout DRC | LVS | closest kit XOR |
 |---|---|---|---|---|---|---|---|---|
-| ovgate__inv_16 | logic | 5.06 | 27.53 | 16 | 0 | 0 | match | 0.764 (a211oi_2) |
-| ovgate__inv_2 | logic | 1.84 | 10.01 | 2 | 0 | 0 | match | 0.802 (a21oi_1) |
-| ovgate__inv_4 | logic | 2.30 | 12.51 | 4 | 0 | 0 | match | 0.757 (nand2b_1) |
-| ovgate__tap_1 | tap | 0.92 | 5.00 | 0 | 0 | 0 | n/a (no devices) | 0.800 (tap_2) |
+| ovgate__buf_16 | logic | 6.90 | 37.54 | 20 | 0 | 0 | match | 0.747 (hd__lpflow_lsbuf_lh_isowell_4) |
+| ovgate__buf_4 | logic | 3.68 | 20.02 | 6 | 0 | 0 | match | 0.802 (hd__nor4bb_1) |
+| ovgate__clkbuf_16 | logic | 6.90 | 37.54 | 20 | 0 | 0 | match | 0.750 (hd__lpflow_lsbuf_lh_isowell_4) |
+| ovgate__decap_8 | decap | 3.68 | 20.02 | 2 | 0 | 0 | match | 0.651 (hd__decap_12) |
+| ovgate__dnor8_cf | study | 11.04 | 60.06 | 16 | 0 | 0 | match | 0.813 (hd__lpflow_lsbuf_lh_isowell_4) |
+| ovgate__dnor8_conv | study | 11.04 | 60.06 | 14 | 0 | 0 | match | 0.822 (hd__lpflow_lsbuf_lh_isowell_4) |
+| ovgate__fill_1 | fill | 0.46 | 2.50 | 0 | 0 | 0 | n/a (no devices) | 0.685 (hd__tap_2) |
+| ovgate__fill_2 | fill | 0.92 | 5.00 | 0 | 0 | 0 | n/a (no devices) | 0.800 (hd__tap_2) |
+| ovgate__fill_4 | fill | 1.84 | 10.01 | 0 | 0 | 0 | n/a (no devices) | 0.800 (hd__fill_4) |
+| ovgate__inv_16 | logic | 5.06 | 27.53 | 16 | 0 | 0 | match | 0.764 (hd__a211oi_2) |
+| ovgate__inv_2 | logic | 1.84 | 10.01 | 2 | 0 | 0 | match | 0.793 (hdll__inv_2) |
+| ovgate__inv_4 | logic | 2.30 | 12.51 | 4 | 0 | 0 | match | 0.757 (hd__nand2b_1) |
+| ovgate__tap_1 | tap | 0.92 | 5.00 | 0 | 0 | 0 | n/a (no devices) | 0.800 (hd__tap_2) |
+| ovgate__tie_1 | tie | 1.84 | 10.01 | 2 | 0 | 0 | match | 0.854 (hdll__inv_2) |
 
 Abutment array (every cell beside every other and its own mirror, 4 rows flipped in Y, taps every <= 14 um): Magic DRC 0, KLayout DRC 0.
