@@ -17,8 +17,8 @@ from functools import partial
 
 from ..devices import chain, chain_sites, input_pin, output_pin
 from ..template import frame
+from .inv import UNIT_N, UNIT_P
 
-UNIT_N, UNIT_P = 0.42, 0.84
 FN, FP = 2 * UNIT_N, 2 * UNIT_P     # a finger of two units: the tallest the template allows
 CLK_WN = 0.44                       # clkbuf nfet finger width (pfet fingers stay FP)
 
