@@ -245,7 +245,7 @@ MACRO ovgate__clkbuf_16
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.756000 ;
+    ANTENNAGATEAREA 0.636000 ;
     PORT
       LAYER li1 ;
         RECT 0.605 1.530 0.775 2.730 ;
@@ -254,7 +254,7 @@ MACRO ovgate__clkbuf_16
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 3.124800 ;
+    ANTENNADIFFAREA 2.628800 ;
     PORT
       LAYER li1 ;
         RECT 4.745 1.360 4.915 3.240 ;
@@ -266,7 +266,7 @@ MACRO ovgate__clkbuf_16
         RECT 0.315 5.270 6.900 5.440 ;
         RECT 0.000 2.720 6.900 5.270 ;
       LAYER pwell ;
-        RECT 0.435 0.370 6.465 1.470 ;
+        RECT 0.435 0.370 6.465 1.070 ;
       LAYER li1 ;
         RECT 0.000 5.270 6.900 5.440 ;
         RECT 0.605 3.255 0.775 5.270 ;
@@ -285,18 +285,18 @@ MACRO ovgate__clkbuf_16
         RECT 4.915 2.900 5.835 3.070 ;
         RECT 2.445 1.860 2.615 2.730 ;
         RECT 1.065 1.530 2.615 1.860 ;
-        RECT 0.605 0.170 0.775 1.255 ;
-        RECT 1.065 0.585 1.235 1.530 ;
-        RECT 1.525 0.170 1.695 1.255 ;
-        RECT 2.445 0.170 2.615 1.255 ;
-        RECT 2.905 0.585 3.075 2.900 ;
-        RECT 3.365 0.170 3.535 1.255 ;
-        RECT 3.825 0.585 3.995 2.900 ;
-        RECT 4.285 0.170 4.455 1.255 ;
-        RECT 4.745 0.585 4.915 1.360 ;
-        RECT 5.205 0.170 5.375 1.255 ;
-        RECT 5.665 0.585 5.835 2.900 ;
-        RECT 6.125 0.170 6.295 1.255 ;
+        RECT 0.605 0.170 0.775 0.885 ;
+        RECT 1.065 0.555 1.235 1.530 ;
+        RECT 1.525 0.170 1.695 0.885 ;
+        RECT 2.445 0.170 2.615 0.885 ;
+        RECT 2.905 0.555 3.075 2.900 ;
+        RECT 3.365 0.170 3.535 0.885 ;
+        RECT 3.825 0.555 3.995 2.900 ;
+        RECT 4.285 0.170 4.455 0.885 ;
+        RECT 4.745 0.555 4.915 1.360 ;
+        RECT 5.205 0.170 5.375 0.885 ;
+        RECT 5.665 0.555 5.835 2.900 ;
+        RECT 6.125 0.170 6.295 0.885 ;
         RECT 0.000 0.000 6.900 0.170 ;
   END
 END ovgate__clkbuf_16
@@ -832,12 +832,12 @@ MACRO ovgate__tap_1
         RECT 0.315 5.270 0.920 5.440 ;
         RECT 0.000 2.720 0.920 5.270 ;
       LAYER pwell ;
-        RECT 0.140 0.370 0.780 1.040 ;
-        RECT 0.145 0.170 0.315 0.370 ;
+        RECT 0.140 0.375 0.780 1.045 ;
+        RECT 0.145 0.170 0.315 0.375 ;
       LAYER li1 ;
         RECT 0.000 5.270 0.920 5.440 ;
-        RECT 0.375 4.755 0.545 5.270 ;
-        RECT 0.375 0.170 0.545 0.870 ;
+        RECT 0.375 4.565 0.545 5.270 ;
+        RECT 0.375 0.170 0.545 0.875 ;
         RECT 0.000 0.000 0.920 0.170 ;
   END
 END ovgate__tap_1
