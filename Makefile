@@ -9,7 +9,7 @@ B := build
 J ?= $(shell nproc)
 MAKEFLAGS += -j$(J) --no-print-directory
 
-.PHONY: all setup cells drc lvs xor checks signoff test clean
+.PHONY: all setup cells drc lvs xor lef block checks signoff test clean
 all: signoff
 
 setup: $(VENV)/.stamp
@@ -36,6 +36,17 @@ $(B)/stamp/xor.%: $(B)/stamp/draw.%
 $(B)/stamp/array: $(addprefix $(B)/stamp/draw.,$(CELLS))
 	$(OV) drc --array && touch $@
 
+# views are regenerated into build/; `make update-views` installs them into lib/ to commit
+ROW_STAMPS = $(addprefix $(B)/stamp/draw.,$(shell $(OV) list --names --kind logic,tie,tap,fill,decap))
+$(B)/stamp/lef: $(ROW_STAMPS)
+	$(OV) lef --out $(B)/lef/ovgate.lef && touch $@
+$(B)/stamp/block: $(ROW_STAMPS) lib/ovgate.lef $(wildcard lib/*.lib) $(wildcard blocks/rowcells/*)
+	$(OV) block rowcells && touch $@
+lef: setup
+	@$(MAKE) $(B)/stamp/lef
+block: setup
+	@$(MAKE) $(B)/stamp/block
+
 cells: setup
 	@$(MAKE) $(addprefix $(B)/stamp/draw.,$(CELLS))
 drc: setup
@@ -45,7 +56,7 @@ lvs: setup
 xor: setup
 	@$(MAKE) $(addprefix $(B)/stamp/xor.,$(CELLS))
 checks: setup
-	@$(MAKE) drc lvs xor
+	@$(MAKE) drc lvs xor lef block
 signoff: setup
 	@$(MAKE) checks; rc=$$?; $(OV) signoff; exit $$rc
 
