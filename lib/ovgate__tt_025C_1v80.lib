@@ -91,14 +91,14 @@ library ("ovgate__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.007381;
+            capacitance : 0.007226;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.007358;
+            fall_capacitance : 0.007258;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.007404;
+            rise_capacitance : 0.007194;
         }
         pin ("X") {
             direction : "output";
@@ -107,21 +107,21 @@ library ("ovgate__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.06996, 0.02203, -0.1705, -0.8872, -3.173", \
-                        "0.06948, 0.02133, -0.1712, -0.8877, -3.173", \
-                        "0.07307, 0.02375, -0.1703, -0.8867, -3.172", \
-                        "0.08524, 0.03066, -0.1652, -0.8811, -3.166", \
-                        "0.1318, 0.07377, -0.1291, -0.8503, -3.136");
+                    values("0.06999, 0.02204, -0.1705, -0.8872, -3.173", \
+                        "0.06799, 0.02047, -0.1717, -0.8878, -3.173", \
+                        "0.07373, 0.02418, -0.1702, -0.887, -3.172", \
+                        "0.09739, 0.0461, -0.1534, -0.8741, -3.161", \
+                        "0.121, 0.0647, -0.1387, -0.8547, -3.138");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.08446, 0.1351, 0.3344, 1.053, 3.34", \
-                        "0.084, 0.1345, 0.3337, 1.052, 3.34", \
-                        "0.09064, 0.1393, 0.3358, 1.053, 3.341", \
-                        "0.09062, 0.1386, 0.3359, 1.055, 3.343", \
-                        "0.1289, 0.1732, 0.3637, 1.075, 3.365");
+                    values("0.08438, 0.1353, 0.3344, 1.053, 3.337", \
+                        "0.08397, 0.1345, 0.3336, 1.053, 3.337", \
+                        "0.09333, 0.1419, 0.3378, 1.055, 3.34", \
+                        "0.08886, 0.1384, 0.336, 1.056, 3.341", \
+                        "0.1348, 0.1817, 0.3726, 1.085, 3.364");
                 }
             }
             max_capacitance : 2.016;
@@ -133,39 +133,39 @@ library ("ovgate__tt_025C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.09412, 0.1129, 0.162, 0.3044, 0.7406", \
-                        "0.1045, 0.1235, 0.1726, 0.315, 0.7513", \
-                        "0.1478, 0.166, 0.215, 0.3575, 0.7938", \
-                        "0.2327, 0.2688, 0.3213, 0.468, 0.9038", \
-                        "0.4114, 0.4297, 0.5021, 0.657, 1.094");
+                    values("0.09417, 0.1129, 0.162, 0.3044, 0.7403", \
+                        "0.1045, 0.1235, 0.1726, 0.315, 0.7509", \
+                        "0.1465, 0.1649, 0.2141, 0.3567, 0.7926", \
+                        "0.2494, 0.2609, 0.3315, 0.4727, 0.908", \
+                        "0.3617, 0.3817, 0.4943, 0.6574, 1.092");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.0746, 0.09599, 0.1606, 0.379, 1.067", \
-                        "0.0837, 0.105, 0.1696, 0.3881, 1.076", \
-                        "0.1152, 0.1363, 0.201, 0.4188, 1.107", \
-                        "0.1423, 0.1676, 0.2392, 0.4562, 1.145", \
-                        "0.1411, 0.1808, 0.262, 0.482, 1.17");
+                    values("0.0746, 0.09599, 0.161, 0.3781, 1.068", \
+                        "0.08289, 0.1042, 0.1687, 0.387, 1.075", \
+                        "0.1159, 0.1368, 0.2014, 0.4184, 1.107", \
+                        "0.1236, 0.1584, 0.2388, 0.4542, 1.143", \
+                        "0.1351, 0.1686, 0.2589, 0.4803, 1.166");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.03002, 0.04437, 0.09345, 0.2848, 0.9055", \
-                        "0.0303, 0.04457, 0.0934, 0.2849, 0.9051", \
-                        "0.02969, 0.04425, 0.09393, 0.2849, 0.9053", \
-                        "0.098, 0.1005, 0.1164, 0.2883, 0.9056", \
-                        "0.1115, 0.09517, 0.1499, 0.3015, 0.9074");
+                    values("0.02997, 0.04436, 0.09348, 0.2837, 0.9064", \
+                        "0.03029, 0.04457, 0.0934, 0.2835, 0.9051", \
+                        "0.03106, 0.04494, 0.09442, 0.2838, 0.9077", \
+                        "0.0774, 0.09584, 0.1387, 0.2898, 0.9064", \
+                        "0.132, 0.1658, 0.2156, 0.3183, 0.9101");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.0299, 0.05229, 0.138, 0.4658, 1.516", \
-                        "0.0302, 0.05225, 0.1379, 0.4664, 1.516", \
-                        "0.04308, 0.05717, 0.1389, 0.4662, 1.516", \
-                        "0.08656, 0.08848, 0.1494, 0.4664, 1.515", \
-                        "0.1073, 0.1151, 0.1754, 0.4751, 1.517");
+                    values("0.0299, 0.0516, 0.1368, 0.4669, 1.518", \
+                        "0.0303, 0.05325, 0.1378, 0.466, 1.518", \
+                        "0.04425, 0.05938, 0.1381, 0.4672, 1.519", \
+                        "0.09329, 0.1213, 0.16, 0.4655, 1.52", \
+                        "0.1053, 0.1416, 0.1862, 0.4769, 1.517");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
@@ -206,14 +206,14 @@ library ("ovgate__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.002502;
+            capacitance : 0.002444;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.002494;
+            fall_capacitance : 0.002455;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.00251;
+            rise_capacitance : 0.002432;
         }
         pin ("X") {
             direction : "output";
@@ -222,21 +222,21 @@ library ("ovgate__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.01906, 0.007152, -0.04103, -0.2202, -0.7916", \
-                        "0.01889, 0.00688, -0.04125, -0.2204, -0.7918", \
-                        "0.01961, 0.007423, -0.0411, -0.2202, -0.7916", \
-                        "0.02247, 0.008975, -0.03991, -0.2189, -0.7901", \
-                        "0.03426, 0.01934, -0.0313, -0.2116, -0.7832");
+                    values("0.01907, 0.007155, -0.04103, -0.2202, -0.7916", \
+                        "0.01835, 0.006765, -0.04135, -0.2204, -0.7918", \
+                        "0.0197, 0.007482, -0.04109, -0.2203, -0.7917", \
+                        "0.02634, 0.01339, -0.03679, -0.2172, -0.7891", \
+                        "0.03004, 0.01674, -0.03351, -0.2125, -0.7834");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.0214, 0.03404, 0.08391, 0.2637, 0.8356", \
-                        "0.02127, 0.03389, 0.08373, 0.2636, 0.8354", \
-                        "0.02215, 0.03442, 0.08378, 0.2634, 0.8353", \
-                        "0.02369, 0.0354, 0.08439, 0.264, 0.8359", \
-                        "0.03176, 0.04272, 0.09072, 0.2688, 0.8413");
+                    values("0.0215, 0.03415, 0.08399, 0.2639, 0.8347", \
+                        "0.02127, 0.03389, 0.08372, 0.2638, 0.8347", \
+                        "0.02266, 0.03495, 0.08421, 0.2639, 0.835", \
+                        "0.02195, 0.03435, 0.0838, 0.264, 0.8351", \
+                        "0.03026, 0.04218, 0.09087, 0.2703, 0.8407");
                 }
             }
             max_capacitance : 0.504;
@@ -248,39 +248,39 @@ library ("ovgate__tt_025C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.09111, 0.1081, 0.154, 0.2865, 0.6943", \
-                        "0.1017, 0.1189, 0.1648, 0.2973, 0.7052", \
-                        "0.1444, 0.1612, 0.2075, 0.3401, 0.748", \
-                        "0.2248, 0.2636, 0.3132, 0.453, 0.8601", \
-                        "0.3991, 0.4214, 0.4906, 0.6382, 1.046");
+                    values("0.09116, 0.1081, 0.154, 0.2865, 0.6945", \
+                        "0.1017, 0.1189, 0.1648, 0.2973, 0.7054", \
+                        "0.1419, 0.1597, 0.2063, 0.339, 0.7469", \
+                        "0.2476, 0.2564, 0.3235, 0.4565, 0.8633", \
+                        "0.3589, 0.3725, 0.4815, 0.6384, 1.046");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.0746, 0.09396, 0.1541, 0.3607, 1.015", \
-                        "0.084, 0.1033, 0.1634, 0.37, 1.024", \
-                        "0.1161, 0.1359, 0.1964, 0.4027, 1.057", \
-                        "0.154, 0.177, 0.2458, 0.4507, 1.105", \
-                        "0.1739, 0.2002, 0.2827, 0.4922, 1.147");
+                    values("0.0746, 0.09396, 0.154, 0.3605, 1.015", \
+                        "0.08319, 0.1025, 0.1625, 0.3694, 1.024", \
+                        "0.117, 0.1365, 0.1968, 0.4025, 1.057", \
+                        "0.1245, 0.1613, 0.2385, 0.4423, 1.096", \
+                        "0.1426, 0.195, 0.2787, 0.4894, 1.142");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.02915, 0.03971, 0.08316, 0.2508, 0.8038", \
-                        "0.0288, 0.0403, 0.08298, 0.2506, 0.8035", \
-                        "0.02895, 0.03915, 0.08324, 0.2507, 0.8036", \
-                        "0.09207, 0.1015, 0.1101, 0.2541, 0.8037", \
-                        "0.1227, 0.1019, 0.1384, 0.27, 0.8059");
+                    values("0.02928, 0.0396, 0.08314, 0.2509, 0.8021", \
+                        "0.02883, 0.04029, 0.08298, 0.2505, 0.8035", \
+                        "0.03115, 0.04115, 0.08387, 0.2511, 0.8032", \
+                        "0.07657, 0.0866, 0.1357, 0.2575, 0.8049", \
+                        "0.1289, 0.1452, 0.2147, 0.2881, 0.8107");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.0275, 0.04867, 0.129, 0.4456, 1.45", \
-                        "0.02729, 0.04863, 0.1286, 0.4455, 1.45", \
-                        "0.04195, 0.05264, 0.13, 0.4456, 1.45", \
-                        "0.07869, 0.08134, 0.14, 0.4437, 1.45", \
-                        "0.1059, 0.107, 0.1671, 0.4522, 1.451");
+                    values("0.02751, 0.04806, 0.1293, 0.4432, 1.452", \
+                        "0.02832, 0.0492, 0.1294, 0.4457, 1.453", \
+                        "0.04341, 0.05566, 0.13, 0.4439, 1.45", \
+                        "0.09432, 0.1215, 0.1527, 0.4448, 1.451", \
+                        "0.1151, 0.1447, 0.1706, 0.4561, 1.45");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
@@ -290,16 +290,16 @@ library ("ovgate__tt_025C_1v80") {
 
     cell ("ovgate__clkbuf_16") {
         leakage_power () {
-            value : 4.898;
+            value : 4.893;
             when : "!A";
         }
         leakage_power () {
-            value : 1.256;
+            value : 1.235;
             when : "A";
         }
         area : 37.54;
         cell_footprint : "ovgate__clkbuf";
-        cell_leakage_power : 3.077;
+        cell_leakage_power : 3.064;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -321,14 +321,14 @@ library ("ovgate__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.007381;
+            capacitance : 0.006088;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.007358;
+            fall_capacitance : 0.006125;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.007404;
+            rise_capacitance : 0.006051;
         }
         pin ("X") {
             direction : "output";
@@ -336,25 +336,25 @@ library ("ovgate__tt_025C_1v80") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.06996, 0.02203, -0.1705, -0.8872, -3.173", \
-                        "0.06948, 0.02133, -0.1712, -0.8877, -3.173", \
-                        "0.07307, 0.02375, -0.1703, -0.8867, -3.172", \
-                        "0.08524, 0.03066, -0.1652, -0.8811, -3.166", \
-                        "0.1318, 0.07377, -0.1291, -0.8503, -3.136");
+                    index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
+                    values("0.05252, 0.0135, -0.1475, -0.75, -2.673", \
+                        "0.0515, 0.01245, -0.1482, -0.7502, -2.673", \
+                        "0.05277, 0.01299, -0.1486, -0.7505, -2.673", \
+                        "0.0829, 0.03759, -0.1331, -0.7407, -2.665", \
+                        "0.08387, 0.04211, -0.1233, -0.7267, -2.648");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.08446, 0.1351, 0.3344, 1.053, 3.34", \
-                        "0.084, 0.1345, 0.3337, 1.052, 3.34", \
-                        "0.09064, 0.1393, 0.3358, 1.053, 3.341", \
-                        "0.09062, 0.1386, 0.3359, 1.055, 3.343", \
-                        "0.1289, 0.1732, 0.3637, 1.075, 3.365");
+                    index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
+                    values("0.07484, 0.1157, 0.2829, 0.8876, 2.806", \
+                        "0.0739, 0.1156, 0.2822, 0.8873, 2.806", \
+                        "0.07518, 0.1167, 0.2827, 0.8873, 2.807", \
+                        "0.08336, 0.1219, 0.2858, 0.8898, 2.808", \
+                        "0.1188, 0.1548, 0.3111, 0.9094, 2.826");
                 }
             }
-            max_capacitance : 2.016;
+            max_capacitance : 1.696;
             max_transition : 1.5;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -362,40 +362,40 @@ library ("ovgate__tt_025C_1v80") {
             timing () {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.09412, 0.1129, 0.162, 0.3044, 0.7406", \
-                        "0.1045, 0.1235, 0.1726, 0.315, 0.7513", \
-                        "0.1478, 0.166, 0.215, 0.3575, 0.7938", \
-                        "0.2327, 0.2688, 0.3213, 0.468, 0.9038", \
-                        "0.4114, 0.4297, 0.5021, 0.657, 1.094");
+                    index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
+                    values("0.09539, 0.1183, 0.186, 0.4092, 1.113", \
+                        "0.1059, 0.129, 0.1968, 0.4201, 1.123", \
+                        "0.1462, 0.1696, 0.2376, 0.461, 1.165", \
+                        "0.246, 0.2615, 0.3431, 0.5615, 1.264", \
+                        "0.3594, 0.376, 0.4898, 0.7148, 1.418");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.0746, 0.09599, 0.1606, 0.379, 1.067", \
-                        "0.0837, 0.105, 0.1696, 0.3881, 1.076", \
-                        "0.1152, 0.1363, 0.201, 0.4188, 1.107", \
-                        "0.1423, 0.1676, 0.2392, 0.4562, 1.145", \
-                        "0.1411, 0.1808, 0.262, 0.482, 1.17");
+                    index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
+                    values("0.09354, 0.1152, 0.1752, 0.3604, 0.9396", \
+                        "0.1014, 0.1234, 0.1832, 0.3686, 0.9471", \
+                        "0.1349, 0.1571, 0.2174, 0.4025, 0.9819", \
+                        "0.1771, 0.2039, 0.2769, 0.4628, 1.042", \
+                        "0.2397, 0.2795, 0.3564, 0.5505, 1.129");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.03002, 0.04437, 0.09345, 0.2848, 0.9055", \
-                        "0.0303, 0.04457, 0.0934, 0.2849, 0.9051", \
-                        "0.02969, 0.04425, 0.09393, 0.2849, 0.9053", \
-                        "0.098, 0.1005, 0.1164, 0.2883, 0.9056", \
-                        "0.1115, 0.09517, 0.1499, 0.3015, 0.9074");
+                    index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
+                    values("0.03317, 0.05157, 0.1309, 0.4385, 1.436", \
+                        "0.0331, 0.05202, 0.1305, 0.4396, 1.435", \
+                        "0.03427, 0.05238, 0.1314, 0.4391, 1.437", \
+                        "0.08454, 0.1076, 0.1632, 0.4408, 1.434", \
+                        "0.1324, 0.1543, 0.2298, 0.4547, 1.433");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.0299, 0.05229, 0.138, 0.4658, 1.516", \
-                        "0.0302, 0.05225, 0.1379, 0.4664, 1.516", \
-                        "0.04308, 0.05717, 0.1389, 0.4662, 1.516", \
-                        "0.08656, 0.08848, 0.1494, 0.4664, 1.515", \
-                        "0.1073, 0.1151, 0.1754, 0.4751, 1.517");
+                    index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
+                    values("0.03478, 0.0528, 0.1231, 0.396, 1.278", \
+                        "0.03253, 0.05434, 0.1231, 0.3948, 1.281", \
+                        "0.04201, 0.05452, 0.1243, 0.3954, 1.276", \
+                        "0.117, 0.1136, 0.1451, 0.3973, 1.281", \
+                        "0.09034, 0.1204, 0.1641, 0.4146, 1.278");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
@@ -406,7 +406,7 @@ library ("ovgate__tt_025C_1v80") {
     cell ("ovgate__decap_8") {
         area : 20.02;
         cell_footprint : "ovgate__decap";
-        cell_leakage_power : 4.834e-06;
+        cell_leakage_power : -3.726e-06;
         dont_use : true;
         is_physical_only : true;
         pg_pin ("VGND") {
@@ -517,7 +517,7 @@ library ("ovgate__tt_025C_1v80") {
 
     cell ("ovgate__inv_16") {
         leakage_power () {
-            value : 0.03337;
+            value : 0.0334;
             when : "!A";
         }
         leakage_power () {
@@ -526,7 +526,7 @@ library ("ovgate__tt_025C_1v80") {
         }
         area : 27.53;
         cell_footprint : "ovgate__inv";
-        cell_leakage_power : 2.461;
+        cell_leakage_power : 2.462;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -548,14 +548,14 @@ library ("ovgate__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.02993;
+            capacitance : 0.02942;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.02988;
+            fall_capacitance : 0.02954;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.02997;
+            rise_capacitance : 0.02931;
         }
         pin ("Y") {
             direction : "output";
@@ -564,21 +564,21 @@ library ("ovgate__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("-0.03707, -0.08318, -0.2771, -0.9948, -3.281", \
-                        "-0.04041, -0.08612, -0.2783, -0.9951, -3.281", \
-                        "-0.0312, -0.08245, -0.2784, -0.9953, -3.281", \
-                        "0.001025, -0.06055, -0.2706, -0.9928, -3.279", \
-                        "0.1267, 0.04992, -0.1994, -0.9623, -3.265");
+                    values("-0.03583, -0.08229, -0.2766, -0.9944, -3.28", \
+                        "-0.03544, -0.08299, -0.2769, -0.9945, -3.28", \
+                        "-0.02704, -0.07889, -0.2761, -0.9939, -3.28", \
+                        "-0.001098, -0.06422, -0.2716, -0.9918, -3.278", \
+                        "0.1352, 0.06019, -0.1917, -0.9597, -3.264");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.09562, 0.1482, 0.347, 1.066, 3.352", \
-                        "0.09461, 0.1457, 0.345, 1.065, 3.351", \
-                        "0.1033, 0.1508, 0.3457, 1.065, 3.352", \
-                        "0.1439, 0.1839, 0.3653, 1.07, 3.351", \
-                        "0.2794, 0.3118, 0.4646, 1.135, 3.387");
+                    values("0.09561, 0.1482, 0.347, 1.066, 3.349", \
+                        "0.0952, 0.1457, 0.345, 1.065, 3.349", \
+                        "0.1046, 0.1524, 0.3463, 1.065, 3.348", \
+                        "0.1579, 0.198, 0.3767, 1.079, 3.356", \
+                        "0.2817, 0.3079, 0.4626, 1.134, 3.38");
                 }
             }
             max_capacitance : 2.016;
@@ -590,39 +590,39 @@ library ("ovgate__tt_025C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.02472, 0.03531, 0.07341, 0.2106, 0.6458", \
-                        "0.02993, 0.04229, 0.08079, 0.218, 0.6533", \
-                        "0.03744, 0.0555, 0.1135, 0.2516, 0.6868", \
-                        "0.0152, 0.06328, 0.1581, 0.3609, 0.7997", \
-                        "-0.04229, 0.01372, 0.1733, 0.5114, 1.121");
+                    values("0.02472, 0.03531, 0.07341, 0.2104, 0.6458", \
+                        "0.02939, 0.04177, 0.08009, 0.2171, 0.6524", \
+                        "0.03664, 0.05412, 0.1128, 0.2509, 0.6862", \
+                        "-0.00623, 0.0577, 0.1524, 0.3591, 0.7981", \
+                        "-0.05197, 0.008655, 0.1695, 0.5091, 1.119");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.03141, 0.04792, 0.1082, 0.3248, 1.013", \
-                        "0.03987, 0.05662, 0.1169, 0.3338, 1.022", \
-                        "0.0656, 0.09012, 0.1585, 0.3744, 1.063", \
-                        "0.1088, 0.1589, 0.2716, 0.5133, 1.199", \
-                        "0.2207, 0.2854, 0.4582, 0.8553, 1.598");
+                    values("0.03142, 0.04793, 0.1082, 0.3248, 1.013", \
+                        "0.03987, 0.05663, 0.1169, 0.3338, 1.022", \
+                        "0.0622, 0.0935, 0.1589, 0.3746, 1.063", \
+                        "0.115, 0.1538, 0.2702, 0.5122, 1.197", \
+                        "0.2172, 0.2902, 0.4596, 0.8543, 1.598");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.01381, 0.02608, 0.07979, 0.278, 0.9", \
-                        "0.01856, 0.0284, 0.08, 0.278, 0.9013", \
-                        "0.05029, 0.07018, 0.09733, 0.2782, 0.9001", \
-                        "0.1052, 0.1294, 0.1733, 0.3297, 0.9015", \
-                        "0.1774, 0.2235, 0.3118, 0.5464, 1.047");
+                    values("0.01381, 0.02608, 0.07945, 0.276, 0.9018", \
+                        "0.02012, 0.03031, 0.07985, 0.2781, 0.9042", \
+                        "0.05305, 0.07395, 0.0991, 0.2753, 0.9032", \
+                        "0.1486, 0.178, 0.1803, 0.3334, 0.9031", \
+                        "0.1843, 0.252, 0.333, 0.5512, 1.051");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.0214, 0.04362, 0.1317, 0.4637, 1.512", \
-                        "0.02493, 0.04457, 0.1318, 0.4635, 1.512", \
-                        "0.06301, 0.07106, 0.1386, 0.4638, 1.512", \
-                        "0.102, 0.1474, 0.2194, 0.4843, 1.512", \
-                        "0.2084, 0.24, 0.379, 0.7009, 1.56");
+                    values("0.02141, 0.04363, 0.1317, 0.4638, 1.516", \
+                        "0.02494, 0.04457, 0.1318, 0.4644, 1.515", \
+                        "0.06031, 0.07671, 0.141, 0.4642, 1.516", \
+                        "0.1214, 0.174, 0.2381, 0.4838, 1.513", \
+                        "0.266, 0.2881, 0.3888, 0.7033, 1.562");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -663,14 +663,14 @@ library ("ovgate__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.004091;
+            capacitance : 0.004009;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.004086;
+            fall_capacitance : 0.004036;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.004095;
+            rise_capacitance : 0.003982;
         }
         pin ("Y") {
             direction : "output";
@@ -679,21 +679,21 @@ library ("ovgate__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("-0.003399, -0.00929, -0.03362, -0.1234, -0.4091", \
-                        "-0.003786, -0.009658, -0.03379, -0.1234, -0.4091", \
-                        "-0.003479, -0.009615, -0.03398, -0.1236, -0.4092", \
-                        "0.0008712, -0.006734, -0.03299, -0.1234, -0.4092", \
-                        "0.01664, 0.007145, -0.02404, -0.1196, -0.4077");
+                    values("-0.00326, -0.009173, -0.03354, -0.1233, -0.4091", \
+                        "-0.003869, -0.009665, -0.03376, -0.1234, -0.4091", \
+                        "-0.002787, -0.009022, -0.03362, -0.1234, -0.4091", \
+                        "0.0003926, -0.007276, -0.03315, -0.1232, -0.4091", \
+                        "0.01766, 0.008393, -0.02297, -0.1193, -0.4075");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("0.01385, 0.02035, 0.04511, 0.1349, 0.4206", \
-                        "0.01342, 0.01975, 0.04469, 0.1347, 0.4205", \
-                        "0.01453, 0.02046, 0.04473, 0.1346, 0.4205", \
-                        "0.01901, 0.02419, 0.04709, 0.1351, 0.4201", \
-                        "0.03619, 0.04052, 0.05987, 0.1435, 0.4245");
+                    values("0.01385, 0.02035, 0.04511, 0.135, 0.4202", \
+                        "0.0134, 0.01971, 0.04468, 0.1348, 0.4201", \
+                        "0.01409, 0.02018, 0.04462, 0.1346, 0.42", \
+                        "0.02084, 0.02611, 0.04868, 0.1364, 0.4207", \
+                        "0.03664, 0.04015, 0.05969, 0.1434, 0.4235");
                 }
             }
             max_capacitance : 0.252;
@@ -705,39 +705,39 @@ library ("ovgate__tt_025C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("0.01647, 0.0257, 0.06065, 0.1881, 0.5932", \
-                        "0.02406, 0.03461, 0.06973, 0.1973, 0.6024", \
-                        "0.03183, 0.04605, 0.1024, 0.2321, 0.6372", \
-                        "0.01034, 0.05521, 0.1463, 0.3412, 0.7516", \
-                        "-0.04722, 0.005652, 0.1591, 0.4851, 1.072");
+                    values("0.01647, 0.0257, 0.06065, 0.1881, 0.5933", \
+                        "0.02304, 0.03407, 0.06913, 0.1966, 0.6018", \
+                        "0.03071, 0.04457, 0.1013, 0.2314, 0.6363", \
+                        "-0.01101, 0.04751, 0.1381, 0.3393, 0.7499", \
+                        "-0.05737, -0.001687, 0.1537, 0.4822, 1.071");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("0.02398, 0.03863, 0.09429, 0.2955, 0.9362", \
-                        "0.03477, 0.04917, 0.1048, 0.3064, 0.9472", \
-                        "0.06288, 0.08395, 0.1478, 0.3484, 0.9891", \
-                        "0.1051, 0.1494, 0.2605, 0.4891, 1.126", \
-                        "0.2185, 0.2799, 0.4453, 0.8273, 1.53");
+                    values("0.02399, 0.03863, 0.0943, 0.2955, 0.936", \
+                        "0.03478, 0.04918, 0.1049, 0.3064, 0.9472", \
+                        "0.05726, 0.0858, 0.1479, 0.3485, 0.989", \
+                        "0.1109, 0.146, 0.2589, 0.4881, 1.125", \
+                        "0.2162, 0.2857, 0.4471, 0.8265, 1.53");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("0.01329, 0.02374, 0.07044, 0.2434, 0.7886", \
-                        "0.02233, 0.02715, 0.07046, 0.2434, 0.789", \
-                        "0.05339, 0.06612, 0.0942, 0.2434, 0.7885", \
-                        "0.1004, 0.1303, 0.1678, 0.3015, 0.7879", \
-                        "0.1801, 0.224, 0.3067, 0.5238, 0.9463");
+                    values("0.01329, 0.02374, 0.07044, 0.2415, 0.7883", \
+                        "0.02129, 0.02889, 0.07068, 0.243, 0.7891", \
+                        "0.05663, 0.06931, 0.09588, 0.2429, 0.7896", \
+                        "0.1393, 0.1783, 0.1736, 0.3018, 0.7889", \
+                        "0.1895, 0.2515, 0.3285, 0.5222, 0.9543");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("0.01995, 0.04079, 0.1235, 0.4301, 1.391", \
-                        "0.02483, 0.04178, 0.1237, 0.4302, 1.391", \
-                        "0.06548, 0.07064, 0.1335, 0.4303, 1.391", \
-                        "0.1125, 0.1489, 0.2201, 0.456, 1.39", \
-                        "0.2105, 0.2407, 0.3749, 0.6752, 1.446");
+                    values("0.01992, 0.04081, 0.1235, 0.428, 1.392", \
+                        "0.02483, 0.04178, 0.1237, 0.4274, 1.39", \
+                        "0.06017, 0.07775, 0.1329, 0.4279, 1.393", \
+                        "0.1272, 0.1735, 0.2376, 0.4549, 1.392", \
+                        "0.2669, 0.289, 0.3872, 0.6779, 1.45");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -778,14 +778,14 @@ library ("ovgate__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.007715;
+            capacitance : 0.007565;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.007701;
+            fall_capacitance : 0.007613;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.007729;
+            rise_capacitance : 0.007518;
         }
         pin ("Y") {
             direction : "output";
@@ -794,21 +794,21 @@ library ("ovgate__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("-0.008989, -0.02073, -0.06939, -0.2489, -0.8204", \
-                        "-0.009732, -0.02142, -0.0697, -0.249, -0.8204", \
-                        "-0.008655, -0.02106, -0.06993, -0.2492, -0.8206", \
-                        "0.0008221, -0.01491, -0.06784, -0.2487, -0.8204", \
-                        "0.03273, 0.01323, -0.04976, -0.2412, -0.8174");
+                    values("-0.008765, -0.02054, -0.06935, -0.2489, -0.8204", \
+                        "-0.009806, -0.02135, -0.0696, -0.2489, -0.8204", \
+                        "-0.007259, -0.01988, -0.06922, -0.2488, -0.8203", \
+                        "-0.0003347, -0.01612, -0.0682, -0.2484, -0.8202", \
+                        "0.03472, 0.01582, -0.04756, -0.2405, -0.8171");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.02461, 0.03771, 0.0873, 0.2669, 0.8384", \
-                        "0.02405, 0.0367, 0.08656, 0.2665, 0.8382", \
-                        "0.02639, 0.03817, 0.08668, 0.2664, 0.8382", \
-                        "0.03571, 0.04585, 0.09147, 0.2673, 0.8373", \
-                        "0.07031, 0.07885, 0.117, 0.284, 0.846");
+                    values("0.02461, 0.03772, 0.0873, 0.2671, 0.8376", \
+                        "0.02398, 0.03662, 0.08654, 0.2667, 0.8375", \
+                        "0.02557, 0.03768, 0.08651, 0.2664, 0.8372", \
+                        "0.0394, 0.04974, 0.09464, 0.2699, 0.8387", \
+                        "0.07147, 0.07797, 0.1166, 0.2839, 0.8441");
                 }
             }
             max_capacitance : 0.504;
@@ -820,39 +820,39 @@ library ("ovgate__tt_025C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.01564, 0.02492, 0.05999, 0.1882, 0.5956", \
-                        "0.02189, 0.03362, 0.06897, 0.1972, 0.6046", \
-                        "0.02956, 0.04382, 0.1013, 0.232, 0.6393", \
-                        "0.004258, 0.04848, 0.1439, 0.3407, 0.7536", \
-                        "-0.06209, -0.00281, 0.1543, 0.4833, 1.073");
+                    values("0.01565, 0.02492, 0.05999, 0.1881, 0.5957", \
+                        "0.02166, 0.03294, 0.06827, 0.1964, 0.604", \
+                        "0.02862, 0.04247, 0.1003, 0.2312, 0.6384", \
+                        "-0.01869, 0.0379, 0.1352, 0.3388, 0.7519", \
+                        "-0.06499, -0.01179, 0.1484, 0.4804, 1.072");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.02257, 0.03732, 0.09431, 0.2999, 0.9541", \
-                        "0.03278, 0.04786, 0.1047, 0.3106, 0.9649", \
-                        "0.05826, 0.08146, 0.1474, 0.3523, 1.007", \
-                        "0.0997, 0.1429, 0.2588, 0.4923, 1.144", \
-                        "0.2081, 0.2723, 0.4413, 0.8288, 1.545");
+                    values("0.02258, 0.03732, 0.09432, 0.2999, 0.9545", \
+                        "0.03278, 0.04787, 0.1047, 0.3106, 0.9654", \
+                        "0.05356, 0.08287, 0.1476, 0.3525, 1.007", \
+                        "0.1072, 0.1404, 0.2575, 0.4913, 1.142", \
+                        "0.2019, 0.2786, 0.4425, 0.828, 1.544");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.01155, 0.02168, 0.0696, 0.2455, 0.7998", \
-                        "0.02189, 0.0264, 0.06965, 0.2455, 0.8006", \
-                        "0.05535, 0.06291, 0.09412, 0.2455, 0.7997", \
-                        "0.0874, 0.1293, 0.1664, 0.3042, 0.799", \
-                        "0.1782, 0.2197, 0.3047, 0.5244, 0.9584");
+                    values("0.01155, 0.02167, 0.0696, 0.2441, 0.8014", \
+                        "0.02295, 0.02764, 0.06976, 0.245, 0.8003", \
+                        "0.05693, 0.06594, 0.09596, 0.2453, 0.8022", \
+                        "0.1199, 0.1775, 0.1726, 0.304, 0.7997", \
+                        "0.198, 0.2465, 0.3258, 0.5232, 0.9648");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.01755, 0.03901, 0.1252, 0.4453, 1.448", \
-                        "0.02182, 0.04009, 0.1253, 0.4452, 1.448", \
-                        "0.0652, 0.0698, 0.1354, 0.4453, 1.448", \
-                        "0.1148, 0.146, 0.2215, 0.4694, 1.448", \
-                        "0.1989, 0.2329, 0.3728, 0.6865, 1.503");
+                    values("0.01757, 0.03903, 0.1252, 0.4419, 1.45", \
+                        "0.02183, 0.0401, 0.1253, 0.4409, 1.451", \
+                        "0.05598, 0.07676, 0.1347, 0.4416, 1.448", \
+                        "0.1249, 0.1678, 0.2386, 0.4698, 1.452", \
+                        "0.2577, 0.2874, 0.3865, 0.6877, 1.503");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -890,7 +890,7 @@ library ("ovgate__tt_025C_1v80") {
     cell ("ovgate__tie_1") {
         area : 10.01;
         cell_footprint : "ovgate__tie";
-        cell_leakage_power : 6.401e-08;
+        cell_leakage_power : 5.152e-08;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";

@@ -4,7 +4,7 @@ Every cell is instantiated from its Magic RC extraction in one deck:
 - vector instances: a PWL per input stepping through vectors.sequence(), outputs sampled
   at the end of each step (and the delay of each output change measured);
 - characterization instances (Liberty corners only): one per logic arc and load, the
-  input rising then falling; one transient per input slew (alterparam + reset);
+  input rising then falling; one transient per input slew (the PWLs altered in place);
 - leakage instances: one per cell and input state, read by `op` with gmin lowered
   (cookbook section 8: the default gmin swamps 0.5 V leakage).
 Results go to build/sim/<corner>/results.json.
@@ -26,13 +26,16 @@ VEC_LOAD = 5e-15                 # F on every vector output: a few gate inputs
 
 # time scale per supply: the 0.5 V cells are about 1000x slower (cookbook section 8)
 TIMING = {
-    1.8: dict(vec_step=10e-9, vec_edge=50e-12,
+    1.8: dict(vec_step=5e-9, vec_edge=50e-12,
               slews=(0.01, 0.04, 0.15, 0.5, 1.5),           # ns, 20-80 %
-              half=20e-9),
-    0.5: dict(vec_step=20e-6, vec_edge=50e-9,
+              half=20e-9, tmax=0.2e-9),
+    0.5: dict(vec_step=10e-6, vec_edge=50e-9,
               slews=(10.0, 40.0, 150.0, 500.0, 1500.0),
-              half=30e-6),
+              half=30e-6, tmax=0.2e-6),
 }
+# cold ss at 0.5 V is ~30x slower than tt (inv_2 on 5 fF: 1.2 us against 40 ns; the
+# svt pfet is then deep below threshold), so its vector steps are 10x longer
+SLOW_STEP = {("ss", 0.5): 10}
 LOAD_PER_UM = 0.1e-12            # F per um of output transistor width: the largest load
 LOAD_STEPS = (0.005, 0.02, 0.08, 0.3, 1.0)   # fractions of the largest load
 SLEW_FRACTION = 0.6              # a 20-80 % slew is 0.6 of the full linear ramp
@@ -40,8 +43,10 @@ SETTLE = 0.1                     # first edge at this fraction of `half`
 LEAK_OPTIONS = "option gmin=1e-15 abstol=1e-15 reltol=1e-4"
 
 
-def timing(vdd):
-    return TIMING[min(TIMING, key=lambda v: abs(v - vdd))]
+def timing(vdd, section="tt"):
+    t = dict(TIMING[min(TIMING, key=lambda v: abs(v - vdd))])
+    t["vec_step"] *= SLOW_STEP.get((section, vdd), 1)
+    return t
 
 
 def loads(cell):
@@ -60,7 +65,8 @@ class Deck:
         self.section, self.temp, self.vdd = ngspice.CORNERS[corner]
         self.corner = corner
         self.lines, self.includes = [], set()
-        self.meas = []          # (control line or None, key) in order
+        self.meas = []          # (control line, meas name, key) in order
+        self.ramps = []         # characterization input sources: (name, t1, t2, vdd)
         self.n = 0
 
     def add(self, cell, inst, nets):
@@ -113,11 +119,15 @@ def add_vectors(d, cell, t):
     return len(seq) * step
 
 
+def ramp_points(t1, t2, v, slew_ns):
+    r = slew_ns * 1e-9 / SLEW_FRACTION
+    return [(0, 0), (t1, 0), (t1 + r, v), (t2, v), (t2 + r, 0)]
+
+
 def add_arcs(d, cell, t):
     """Characterization instances of one cell: per arc and load, input rises at t1, falls at t2."""
     v, half = d.vdd, t["half"]
     t1, t2 = SETTLE * half, (1 + SETTLE) * half
-    ramp = f"slew*1e-9/{SLEW_FRACTION}"
     for a, (pin, out, sense, side) in enumerate(vectors.arcs(cell)):
         for j, cl in enumerate(loads(cell)):
             inst = f"ch_{cell}_{a}_{j}"
@@ -129,8 +139,8 @@ def add_arcs(d, cell, t):
                 if o not in nets:
                     nets[o] = f"{inst}_{o}"
                     d.lines.append(f"C{inst}_{o} {inst}_{o} 0 {VEC_LOAD:g}")
-            d.lines.append(f"Vin_{inst} {inst}_in 0 PWL(0 0 {t1:.6g} 0 {{{t1:.6g}+{ramp}}} {v} "
-                           f"{t2:.6g} {v} {{{t2:.6g}+{ramp}}} 0)")
+            d.lines.append(f"Vin_{inst} {inst}_in 0 {pwl(ramp_points(t1, t2, v, t['slews'][0]))}")
+            d.ramps.append((f"Vin_{inst}", t1, t2, v))
             d.lines.append(f"Cl_{inst} {inst}_out 0 {cl:.6g}")
             d.add(cell, inst, nets)
             i, o = f"v({inst}_in)", f"v({inst}_out)"
@@ -168,7 +178,7 @@ def add_leakage(d, cell):
 def build(corner, characterize):
     """The deck text and what its RESULT lines mean."""
     d = Deck(corner)
-    t = timing(d.vdd)
+    t = timing(d.vdd, d.section)
     vec_cells = cells.names(VECTOR_KINDS)
     vec_stop = max(add_vectors(d, c, t) for c in vec_cells)
     vec_meas = d.meas
@@ -179,16 +189,26 @@ def build(corner, characterize):
     char_meas = d.meas
     leak = {c: add_leakage(d, c) for c in cells.names(LEAK_KINDS)}
 
+    def echo(meas, suffix=""):
+        return [x for spec, name, key in meas
+                for x in (spec, f'echo "RESULT k={"/".join(map(str, key))}{suffix} v=$&{name}"')]
+
+    # the vectors ride along in the first characterization transient: every transient
+    # evaluates every instance, so a separate one would cost as much again
+    char_stop = (2 + SETTLE) * t["half"]
     ctl = [".control", "set noaskquit"]
-    if char_meas:
-        for s in t["slews"]:
-            stop = (2 + SETTLE) * t["half"]
-            ctl += [f"alterparam slew = {s}", "reset", f"tran {stop / 4000:.4g} {stop:.4g} 0 {stop / 400:.4g}"]
-            for spec, name, key in char_meas:
-                ctl += [spec, f'echo "RESULT k={"/".join(map(str, key))}/{s} v=$&{name}"']
-    ctl += [f"tran {t['vec_step'] / 400:.4g} {vec_stop:.4g} 0 {t['vec_step'] / 100:.4g}"]
-    for spec, name, key in vec_meas:
-        ctl += [spec, f'echo "RESULT k={"/".join(map(str, key))} v=$&{name}"']
+    for i, s in enumerate(t["slews"] if char_meas else [None]):
+        stop = max(vec_stop, char_stop) if i == 0 else char_stop
+        if s is not None:
+            # `alter` of each PWL: no `reset`, which would re-read the whole deck per slew
+            ctl += [f"alter @{n}[pwl] = [ " + " ".join(f"{x:.6g}" for pt in ramp_points(t1, t2, v, s) for x in pt)
+                    + " ]" for n, t1, t2, v in d.ramps]
+        tmax = min(t["tmax"], t["vec_step"] / 25) if char_meas else t["vec_step"] / 25
+        ctl.append(f"tran {tmax / 10:.4g} {stop:.4g} 0 {tmax:.4g}")
+        if s is not None:
+            ctl += echo(char_meas, f"/{s}")
+        if i == 0:
+            ctl += echo(vec_meas)
     ctl += [LEAK_OPTIONS, "op"]
     for c, rows in leak.items():
         for k, (_, vp) in enumerate(rows):
@@ -196,7 +216,7 @@ def build(corner, characterize):
     ctl += ["quit", ".endc"]
 
     text = [f"* ovgate corner {corner}", ngspice.header(d.section).strip(), f".temp {d.temp}",
-            f".param vdd={d.vdd} slew={t['slews'][0]}", "Vdd vdd 0 {vdd}"]
+            ".options klu", f"Vdd vdd 0 {d.vdd}"]
     text += [f".include {p}" for p in sorted(d.includes)]
     text += d.lines + ctl + [".end", ""]
     meta = dict(corner=corner, vdd=d.vdd, temp=d.temp, timing=t, vec_cells=vec_cells,

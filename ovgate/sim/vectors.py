@@ -48,9 +48,9 @@ def sequence(cell):
         seq = []
         for hot in [None] + data:
             pattern = dict(low, **({hot: 1} if hot else {}))
-            seq += [dict(low, **{clk: 0}), dict(pattern, **{clk: 0}), dict(pattern, **{clk: 1}),
-                    dict(low, **{clk: 0})]
-        return seq
+            # footless: data may rise only while the clock is high (evaluate), never in precharge
+            seq += [dict(low, **{clk: 0}), dict(low, **{clk: 1}), dict(pattern, **{clk: 1})]
+        return seq + [dict(low, **{clk: 0})]
     if not ins:
         return [{}]
     seq = []
