@@ -150,6 +150,15 @@ def cmd_block(args):
     return 1 if bad else 0
 
 
+def cmd_study(args):
+    from .study import run
+    corners = args.corners.split(",") if args.corners else run.CORNERS
+    bad = run.failures(run.main(corners, args.jobs))
+    for b in bad:
+        print(f"study: FAILED: {b}", file=sys.stderr)
+    return 1 if bad else 0
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="ovgate", description=__doc__)
     sub = p.add_subparsers(dest="stage", required=True)
@@ -188,6 +197,10 @@ def main(argv=None):
     s.add_argument("block", nargs="?", default="rowcells")
     s.add_argument("--lib-dir", help="directory of the Liberty files (default lib/)")
     s.set_defaults(fn=cmd_block)
+    s = sub.add_parser("study", help="keeper study: reports/keeper_study.md and build/study/*.png")
+    s.add_argument("--corners", help="comma-separated corners (default: tt and both ss at 0.5 and 1.8 V)")
+    s.add_argument("--jobs", type=int, help="sessions run at once (default: all)")
+    s.set_defaults(fn=cmd_study)
     args = p.parse_args(argv)
     try:
         return args.fn(args) or 0

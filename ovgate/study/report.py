@@ -1,0 +1,222 @@
+"""reports/keeper_study.md and the plots in build/study/ from the per-corner results."""
+import json
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from .. import paths  # noqa: E402
+from ..cells import dnor8  # noqa: E402
+from . import analyze, bench, variants  # noqa: E402
+
+NAMES = {"conv": "conventional", "cf": "contention-free", "conv_weak": "conv, keeper L=2.0 (fault)",
+         "cf_weak": "cf, keeper L=2.0 (fault)", "cf_nand_as_inv": "cf, NAND->inverter (fault)"}
+SLOW_05 = ("ss_n40C_0v50", "ss_100C_0v50")
+
+
+def si(x, unit):
+    for f, p in ((1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1, "")):
+        if abs(x) < f * 1000:
+            return f"{x / f:.3g} {p}{unit}"
+    return f"{x:.3g} {unit}"
+
+
+def slow_corner(results):
+    """The ss corner with the longer chain delay at 0.5 V, and its 1.8 V twin."""
+    have = [c for c in SLOW_05 if c in results]
+    if not have:
+        return None, None
+    slow = max(have, key=lambda c: max(r["delay"] for r in results[c]["chain"].values()))
+    return slow, slow.replace("0v50", "1v80")
+
+
+def waves(corner, kind):
+    wd = paths.BUILD / "study" / corner
+    r = analyze_meta(corner)
+    f, labels = {"fast": ("fast.txt", r["labels"]), "margin": ("margin.txt", r["margin_labels"])}[kind]
+    return analyze.load_waves(wd / f, labels)
+
+
+def analyze_meta(corner):
+    return json.loads((paths.BUILD / "study" / corner / "results.json").read_text())
+
+
+def plot_margins(corners, out):
+    fig, axs = plt.subplots(1, len(corners), figsize=(4.2 * len(corners), 3.6))
+    for ax, c in zip(np.atleast_1d(axs), corners):
+        w, vdd = waves(c, "margin"), analyze_meta(c)["vdd"]
+        tr = analyze_meta(c)["timing"]["ramp"]
+        m = w["time"] >= tr / 5
+        for key in ("conv", "cf", "conv_weak", "cf_weak"):
+            ax.plot(w["ramp"][m] / vdd, w[f"dnm_{key}"][m] / vdd, label=NAMES[key],
+                    ls="--" if "weak" in key else "-")
+        ax.axhline(analyze.NM_FRACTION, color="k", lw=0.5)
+        ax.axvline(0.1, color="k", lw=0.5, ls=":")
+        ax.set(title=c, xlabel="tied inputs / VDD", ylabel="D / VDD", xlim=(0, 0.4))
+    np.atleast_1d(axs)[0].legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out, dpi=120)
+    plt.close(fig)
+
+
+def plot_overlap(corners, out):
+    fig, axs = plt.subplots(1, len(corners), figsize=(4.2 * len(corners), 3.6))
+    for ax, c in zip(np.atleast_1d(axs), corners):
+        r = analyze_meta(c)
+        h = r["timing"]["half"]
+        w = analyze.window(waves(c, "fast"), h, 1.6 * h)
+        t = (w["time"] - h) / h
+        for key, col in (("conv", "C0"), ("cf", "C1"), ("cf_nand_as_inv", "C3")):
+            ax.plot(t, np.abs(w[f"ipd_{key}"]), color=col, lw=0.8, label=f"pull-down, {NAMES[key]}")
+            ax.plot(t, np.abs(w[f"ikeep_{key}"]), color=col, ls="--", label=f"keeper, {NAMES[key]}")
+        ax.set(title=f"{c} (skew 0)", xlabel="time after CLK rise / half period", ylabel="|channel current| (A)",
+               yscale="log", ylim=(1e-4 * max(np.abs(w["ipd_conv"]).max(), 1e-15), None))
+    np.atleast_1d(axs)[0].legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(out, dpi=120)
+    plt.close(fig)
+
+
+def plot_bars(results, corners, out):
+    fig, axs = plt.subplots(1, 3, figsize=(13, 3.6))
+    x = np.arange(len(corners))
+    for i, key in enumerate(variants.CELLS):
+        ch = [results[c]["chain"][key] for c in corners]
+        norm = [results[c]["chain"]["conv"] for c in corners]
+        axs[0].bar(x + 0.4 * i, [a["delay"] / b["delay"] for a, b in zip(ch, norm)], 0.4, label=NAMES[key])
+        axs[1].bar(x + 0.4 * i, [a["energy_switching"] * 1e15 for a in ch], 0.4, label=NAMES[key])
+        axs[2].bar(x + 0.4 * i, [a["energy_idle"] * 1e15 for a in ch], 0.4, label=NAMES[key])
+    for ax, t, y in zip(axs, ("chain delay / conventional", "energy, switching cycle", "energy, idle cycle"),
+                        ("ratio", "fJ", "fJ")):
+        ax.set(title=t, ylabel=y, xticks=x + 0.2)
+        ax.set_xticklabels(corners, rotation=20, fontsize=7)
+        if y == "fJ":
+            ax.set_yscale("log")
+    axs[0].legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out, dpi=120)
+    plt.close(fig)
+
+
+def write(results, wall):
+    out = paths.stage_dir("study")
+    tt = [c for c in ("tt_025C_1v80", "tt_025C_0v50") if c in results]
+    slow05, slow18 = slow_corner(results)
+    main = [c for c in ("tt_025C_1v80", slow18, "tt_025C_0v50", slow05) if c in results]
+    plot_margins(main, out / "noise_margin.png")
+    plot_overlap(main, out / "overlap_current.png")
+    plot_bars(results, main, out / "delay_energy.png")
+    other = [c for c in SLOW_05 if c != slow05 and c in results]
+
+    L = []
+    L += ["# Keeper study: conventional vs contention-free keeper on the 8-input domino NOR", "",
+          "Regenerate with `python -m ovgate study` (plots in `build/study/`: `noise_margin.png`, "
+          "`overlap_current.png`, `delay_energy.png`). All figures below are from the Magic RC "
+          "extraction (`build/ext/<cell>/<cell>_rc.spice`) unless marked schematic.", "",
+          "Cells: `ovgate__dnor8_conv` (keeper gate = inverter of D) and `ovgate__dnor8_cf` "
+          "(keeper gate = NAND2(D, CLK), clock devices 0.42/0.15). Both: precharge pfet 0.84/0.15, "
+          f"pull-downs nfet_01v8_lvt {dnor8.W_PD}/0.15 x 8, output inverter {dnor8.WN_OUT}/{dnor8.WP_OUT}, "
+          f"keeper pfet_01v8 W/L = {dnor8.WK}/{dnor8.LK} um.", "",
+          f"Slow corner: **{slow05 or 'not simulated'}** (chain delay at 0.5 V "
+          + ", ".join(f"{c}: {si(max(r['delay'] for r in results[c]['chain'].values()), 's')}"
+                      for c in SLOW_05 if c in results)
+          + f"); at 1.8 V its twin {slow18}.", ""]
+
+    # sizing
+    L += ["## Keeper sizing (noise margin, paper's definition)", "",
+          "Margin = the tied-input voltage at which D first drops 10 % of VDD in evaluation, "
+          "quasi-static transient (CLK up slowly, inputs ramped 0 -> VDD over "
+          f"{bench.TIMING[1.8]['ramp'] * 1e6:g} us at 1.8 V, {bench.TIMING[0.5]['ramp']:g} s at 0.5 V; "
+          f"repeated {bench.SLOW_CHECK}x slower, the change is given). Target: >= 10 % of VDD.", "",
+          "Schematic sweep of the keeper length (W = 0.42 um, hand-written schematic, default "
+          "junction areas), conventional cell; the contention-free cell is within 1 mV of it:", ""]
+    corners = [c for c in results]
+    L += ["| L (um) | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for lk in bench.SWEEP_LK:
+        row = []
+        for c in corners:
+            s = [x for x in results[c]["sweep"] if x["key"] == "conv" and x["lk"] == lk][0]
+            ok = s["margin_slow"] >= 0.1 * results[c]["vdd"]
+            row.append(f"{s['margin_slow'] * 1e3:.0f} mV{'' if ok else ' FAIL'}")
+        L.append(f"| {lk} | " + " | ".join(row) + " |")
+    L += ["", f"Chosen: **L = {dnor8.LK} um** for both cells. The margin is bound at {slow05} "
+          "(cold pfet_01v8 against lvt leakage): there the keeper holds 10 % up to L = 1.3 um and "
+          "at 1.4 um it can no longer hold D at all, a cliff, not a slope. 1.2 um is the weakest "
+          "keeper of the sweep one step clear of that cliff; at 1.8 V every length holds far "
+          "above 10 %.", "",
+          "Extracted re-measurement (margin at the ramp / change with the 10x slower ramp):", "",
+          "| corner | " + " | ".join(NAMES[k] for k in ("conv", "cf", "conv_weak", "cf_weak")) + " |",
+          "|---|---|---|---|---|"]
+    for c in corners:
+        r = results[c]
+        cells_ = []
+        for k in ("conv", "cf", "conv_weak", "cf_weak"):
+            m, ms = r["margin"][k], r["margin_slow"][k]
+            ok = min(m, ms) >= 0.1 * r["vdd"]
+            cells_.append(f"{ms * 1e3:.1f} mV = {100 * ms / r['vdd']:.1f} % ({(ms - m) * 1e3:+.1f} mV)"
+                          f"{'' if ok else ' **FAIL**'}")
+        L.append(f"| {c} | " + " | ".join(cells_) + " |")
+    L += ["", "The shrunk keeper (L = 2.0 um) fails the 10 % test at tt_025C_0v50 on its extracted "
+          "layout; on the extracted layouts (smaller drain junctions than the schematic's defaults) "
+          f"the cold slow corner is no longer the binding one.", ""]
+
+    # overlap
+    L += ["## Overlap current (discharging evaluation, stage 1 of each chain)", "",
+          "Channel currents (`@m.<path>[id]` of the BSIM4 device: conduction only, no "
+          "displacement current) of the keeper and the A0 pull-down. Data-to-clock skew **0**: A0 "
+          "rises with the CLK edge (same ramp). Overlap = time (and keeper charge) during which "
+          "both exceed 1 % of the pull-down's peak. Pass mark: cf zero, conventional positive.", "",
+          "| corner | version | overlap time | keeper charge in overlap | keeper peak / pull-down peak |",
+          "|---|---|---|---|---|"]
+    for c in corners:
+        for k in ("conv", "cf", "cf_nand_as_inv"):
+            o = results[c]["overlap"][k]
+            L.append(f"| {c} | {NAMES[k]} | {si(o['t'], 's')} | {si(o['q'], 'C')} | "
+                     f"{o['keeper_peak_ratio']:.2g} |")
+    L += ["", "At 0.5 V the conventional keeper conducts too (its peak is given), but below the 1 % "
+          "criterion: the keeper sized for the cold leakage is tiny beside the lvt pull-down, so the "
+          "overlap check (and the NAND-as-inverter fault) is decided at 1.8 V, where it is positive "
+          "for the conventional keeper and exactly zero for the contention-free one.", ""]
+
+    # delay and energy
+    L += ["## 3-stage chain at fan-out 3: delay and energy", "",
+          "Each stage's output drives A0 of three gates (next stage + two dummies; the last stage "
+          "three dummies), all on one clock; other inputs low. Delay: CLK rise (50 %) to stage-3 "
+          "output rise (50 %). Energy per cycle (evaluate + following precharge) of the three chain "
+          "gates from VPWR and their CLK pins; switching = stage-1 A0 high, idle = all inputs low. "
+          f"Half period {si(bench.TIMING[1.8]['half'], 's')} at 1.8 V, "
+          f"{si(bench.TIMING[0.5]['half'], 's')} at 0.5 V.", "",
+          "| corner | version | delay | energy switching (of it CLK) | energy idle (of it CLK) |",
+          "|---|---|---|---|---|"]
+    for c in corners:
+        for k in variants.CELLS:
+            ch = results[c]["chain"][k]
+            L.append(f"| {c} | {NAMES[k]} | {si(ch['delay'], 's')} | {si(ch['energy_switching'], 'J')} "
+                     f"({si(ch['energy_switching_clk'], 'J')}) | {si(ch['energy_idle'], 'J')} "
+                     f"({si(ch['energy_idle_clk'], 'J')}) |")
+    L += ["", "## Leakage (one gate, VPWR current at op, loop state preset and checked)", "",
+          "States: pre = CLK low, inputs low; hold = CLK high, inputs low (D kept high); "
+          "eval = CLK high, A0 high (D low).", "",
+          "| corner | version | pre | hold | eval |", "|---|---|---|---|---|"]
+    for c in corners:
+        for k in variants.CELLS:
+            lk = results[c]["leakage"][k]
+            L.append(f"| {c} | {NAMES[k]} | " + " | ".join(si(lk[s], "A") for s in bench.LEAK_STATES) + " |")
+
+    L += ["", "## Vector checks", "",
+          "Precharge/evaluate cycles with all inputs low, each input high alone, all low; Y sampled "
+          "at the end of every phase, full swing = within 5 % of the rail.", ""]
+    for c in corners:
+        v = results[c]["vectors"]
+        L.append(f"- {c}: " + ", ".join(f"{NAMES[k]} {'pass' if v[k]['ok'] else 'FAIL: ' + '; '.join(v[k]['fails'][:3])}"
+                                          for k in variants.CELLS))
+    L += ["", "## Run time", "",
+          f"One ngspice session per corner, {len(corners)} sessions in parallel: **{wall:.0f} s** "
+          "wall (layouts drawn and extracted included); per session: "
+          + ", ".join(f"{c} {results[c]['seconds']} s" for c in corners) + ".", ""]
+    if other:
+        L += [f"The other ss corner ({', '.join(other)}) is in the tables for completeness.", ""]
+    (paths.REPORTS / "keeper_study.md").write_text("\n".join(L))
+    return paths.REPORTS / "keeper_study.md"

@@ -1,0 +1,44 @@
+"""Layouts the study simulates: the library cells and the planted-fault variants.
+
+The variants are real layouts drawn by the same script with other parameters, checked by
+nothing but the study itself; they live in build/study/ and are never library cells.
+"""
+from .. import cells, paths
+from ..cells import dnor8
+from ..draw import draw as draw_cell
+from ..extract import extract
+
+CELLS = {"conv": "ovgate__dnor8_conv", "cf": "ovgate__dnor8_cf"}
+# a keeper weakened below its margin: the sizing sweep (reports/keeper_study.md) loses the
+# margin at 1.4 um at ss_n40C_0v50 and below 10 % at tt_025C_0v50 beyond about 1.6 um
+WEAK_LK = 2.0
+VARIANTS = {
+    # the contention-free cell with its NAND2(D, CLK) replaced by an inverter of D
+    "cf_nand_as_inv": dict(drive="inv", lk=dnor8.LK),
+    "conv_weak": dict(drive="inv", lk=WEAK_LK),
+    "cf_weak": dict(drive="nand", lk=WEAK_LK),
+}
+
+
+def name(key):
+    return CELLS.get(key) or f"ovgate__dnor8_{key}"
+
+
+def build(key):
+    """Draw and extract one study layout; returns its RC netlist."""
+    if key in CELLS:
+        draw_cell(CELLS[key])
+        return extract(CELLS[key])[1]
+    n = name(key)
+    gds = paths.stage_dir("study", "gds") / f"{n}.gds"
+    c = dnor8.draw(n, **VARIANTS[key])
+    c.write(gds)
+    return extract(n, gds=gds, outdir=paths.stage_dir("study", "ext", n))[1]
+
+
+def build_all():
+    return {k: build(k) for k in list(CELLS) + list(VARIANTS)}
+
+
+def entry(key):
+    return cells.get(name(key)) if key in CELLS else cells.get(CELLS["cf"])

@@ -1,0 +1,95 @@
+"""The keeper study on extracted netlists: noise margins, overlap, planted faults, vectors.
+
+One study simulation (one ngspice session per corner, corners in parallel) is shared by
+all tests of a run, also across pytest-xdist workers (file lock + the run's id).
+"""
+import fcntl
+import json
+import os
+import re
+
+import pytest
+
+from ovgate import paths
+from ovgate.study import netinfo, run, variants
+
+# typical and the slow corner (ss_n40C: the slower ss at 0.5 V, reports/keeper_study.md)
+CORNERS = ("tt_025C_1v80", "ss_n40C_1v80", "tt_025C_0v50", "ss_n40C_0v50")
+SUPPLY_18 = [c for c in CORNERS if c.endswith("1v80")]
+
+
+@pytest.fixture(scope="session")
+def study():
+    d = paths.stage_dir("study")
+    run_id = os.environ.get("PYTEST_XDIST_TESTRUNUID", f"pid{os.getpid()}")
+    cache = d / "test_results.json"
+    with open(d / "test.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if cache.exists():
+            saved = json.loads(cache.read_text())
+            if saved["run"] == run_id:
+                return saved["results"]
+        res = run.simulate(CORNERS)
+        cache.write_text(json.dumps(dict(run=run_id, results=res)))
+        return res
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("key", list(variants.CELLS))
+def test_noise_margin_holds_10_percent(study, corner, key):
+    r = study[corner]
+    assert run.margin_ok(r, key), (f"{key} at {corner}: margin {r['margin'][key] * 1e3:.1f} mV "
+                                   f"(10x slower ramp {r['margin_slow'][key] * 1e3:.1f} mV) < 10 % of {r['vdd']} V")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_margin_is_quasi_static(study, corner):
+    """The 10x slower ramp moves the library cells' margins by millivolts only."""
+    r = study[corner]
+    for key in variants.CELLS:
+        assert abs(r["margin"][key] - r["margin_slow"][key]) < 0.005, (key, r["margin"][key], r["margin_slow"][key])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_contention_free_keeper_has_zero_overlap(study, corner):
+    o = study[corner]["overlap"]["cf"]
+    assert run.overlap_free(study[corner], "cf"), f"cf overlap {o['t']:.3g} s, {o['q']:.3g} C at {corner}"
+    assert o["keeper_peak_ratio"] < 0.01
+
+
+@pytest.mark.parametrize("corner", SUPPLY_18)
+def test_conventional_keeper_overlaps(study, corner):
+    o = study[corner]["overlap"]["conv"]
+    assert not run.overlap_free(study[corner], "conv") and o["q"] > 0, o
+
+
+@pytest.mark.parametrize("corner", SUPPLY_18)
+def test_fault_nand_replaced_by_inverter_trips_overlap_check(study, corner):
+    assert not run.overlap_free(study[corner], "cf_nand_as_inv"), study[corner]["overlap"]["cf_nand_as_inv"]
+
+
+@pytest.mark.parametrize("key", ["conv_weak", "cf_weak"])
+def test_fault_shrunk_keeper_fails_noise_test(study, key):
+    failing = [c for c in CORNERS if not run.margin_ok(study[c], key)]
+    assert failing, {c: study[c]["margin"][key] for c in CORNERS}
+
+
+def test_faults_are_real_damaged_layouts(study):
+    """The variants come from their own extracted layouts: a longer keeper, and no NAND."""
+    ext = paths.BUILD / "study" / "ext"
+    for key in ("conv_weak", "cf_weak"):
+        n = variants.name(key)
+        assert netinfo.roles(ext / n / f"{n}_rc.spice").keeper_l == variants.WEAK_LK
+    n = variants.name("cf_nand_as_inv")
+    fault = (ext / n / f"{n}.spice").read_text()
+    good = (paths.BUILD / "ext" / "ovgate__dnor8_cf" / "ovgate__dnor8_cf.spice").read_text()
+    clk_gates = [len(re.findall(r"^X\S+ \S+ CLK ", t, re.M)) for t in (good, fault)]
+    assert clk_gates == [3, 1], f"devices gated by CLK (cf, fault): {clk_gates}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("key", list(variants.CELLS))
+def test_vectors_full_swing(study, corner, key):
+    v = study[corner]["vectors"][key]
+    assert len(v["samples"]) == 20
+    assert v["ok"], v["fails"]

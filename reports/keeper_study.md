@@ -1,0 +1,120 @@
+# Keeper study: conventional vs contention-free keeper on the 8-input domino NOR
+
+Regenerate with `python -m ovgate study` (plots in `build/study/`: `noise_margin.png`, `overlap_current.png`, `delay_energy.png`). All figures below are from the Magic RC extraction (`build/ext/<cell>/<cell>_rc.spice`) unless marked schematic.
+
+Cells: `ovgate__dnor8_conv` (keeper gate = inverter of D) and `ovgate__dnor8_cf` (keeper gate = NAND2(D, CLK), clock devices 0.42/0.15). Both: precharge pfet 0.84/0.15, pull-downs nfet_01v8_lvt 0.84/0.15 x 8, output inverter 0.42/1.68, keeper pfet_01v8 W/L = 0.42/1.2 um.
+
+Slow corner: **ss_n40C_0v50** (chain delay at 0.5 V ss_n40C_0v50: 37 us, ss_100C_0v50: 157 ns); at 1.8 V its twin ss_n40C_1v80.
+
+## Keeper sizing (noise margin, paper's definition)
+
+Margin = the tied-input voltage at which D first drops 10 % of VDD in evaluation, quasi-static transient (CLK up slowly, inputs ramped 0 -> VDD over 10 us at 1.8 V, 10 s at 0.5 V; repeated 10x slower, the change is given). Target: >= 10 % of VDD.
+
+Schematic sweep of the keeper length (W = 0.42 um, hand-written schematic, default junction areas), conventional cell; the contention-free cell is within 1 mV of it:
+
+| L (um) | tt_025C_1v80 | tt_025C_0v50 | ss_n40C_0v50 | ss_100C_0v50 | ss_n40C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|---|
+| 1.0 | 512 mV | 90 mV | 138 mV | 132 mV | 633 mV | 507 mV |
+| 1.1 | 508 mV | 82 mV | 121 mV | 125 mV | 631 mV | 503 mV |
+| 1.2 | 505 mV | 74 mV | 99 mV | 118 mV | 628 mV | 499 mV |
+| 1.3 | 502 mV | 67 mV | 62 mV | 111 mV | 626 mV | 495 mV |
+| 1.4 | 499 mV | 61 mV | 0 mV FAIL | 105 mV | 624 mV | 491 mV |
+| 1.6 | 493 mV | 50 mV FAIL | 0 mV FAIL | 94 mV | 620 mV | 484 mV |
+| 2.0 | 484 mV | 34 mV FAIL | 0 mV FAIL | 77 mV | 613 mV | 471 mV |
+
+Chosen: **L = 1.2 um** for both cells. The margin is bound at ss_n40C_0v50 (cold pfet_01v8 against lvt leakage): there the keeper holds 10 % up to L = 1.3 um and at 1.4 um it can no longer hold D at all, a cliff, not a slope. 1.2 um is the weakest keeper of the sweep one step clear of that cliff; at 1.8 V every length holds far above 10 %.
+
+Extracted re-measurement (margin at the ramp / change with the 10x slower ramp):
+
+| corner | conventional | contention-free | conv, keeper L=2.0 (fault) | cf, keeper L=2.0 (fault) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 503.5 mV = 28.0 % (-0.1 mV) | 503.5 mV = 28.0 % (-0.1 mV) | 482.9 mV = 26.8 % (-0.2 mV) | 482.9 mV = 26.8 % (-0.2 mV) |
+| tt_025C_0v50 | 74.4 mV = 14.9 % (+0.0 mV) | 74.3 mV = 14.9 % (+0.0 mV) | 33.9 mV = 6.8 % (-0.0 mV) **FAIL** | 33.9 mV = 6.8 % (-0.0 mV) **FAIL** |
+| ss_n40C_0v50 | 131.7 mV = 26.3 % (-0.8 mV) | 131.7 mV = 26.3 % (-0.9 mV) | 80.2 mV = 16.0 % (-3.3 mV) | 80.2 mV = 16.0 % (-3.3 mV) |
+| ss_100C_0v50 | 117.6 mV = 23.5 % (+0.0 mV) | 117.3 mV = 23.5 % (+0.0 mV) | 77.1 mV = 15.4 % (-0.0 mV) | 76.8 mV = 15.4 % (-0.0 mV) |
+| ss_n40C_1v80 | 627.1 mV = 34.8 % (-0.1 mV) | 627.1 mV = 34.8 % (-0.1 mV) | 612.5 mV = 34.0 % (-0.2 mV) | 612.5 mV = 34.0 % (-0.2 mV) |
+| ss_100C_1v80 | 497.2 mV = 27.6 % (-0.2 mV) | 497.2 mV = 27.6 % (-0.2 mV) | 470.8 mV = 26.2 % (-0.3 mV) | 470.8 mV = 26.2 % (-0.3 mV) |
+
+The shrunk keeper (L = 2.0 um) fails the 10 % test at tt_025C_0v50 on its extracted layout; on the extracted layouts (smaller drain junctions than the schematic's defaults) the cold slow corner is no longer the binding one.
+
+## Overlap current (discharging evaluation, stage 1 of each chain)
+
+Channel currents (`@m.<path>[id]` of the BSIM4 device: conduction only, no displacement current) of the keeper and the A0 pull-down. Data-to-clock skew **0**: A0 rises with the CLK edge (same ramp). Overlap = time (and keeper charge) during which both exceed 1 % of the pull-down's peak. Pass mark: cf zero, conventional positive.
+
+| corner | version | overlap time | keeper charge in overlap | keeper peak / pull-down peak |
+|---|---|---|---|---|
+| tt_025C_1v80 | conventional | 74.4 ps | 0.724 fC | 0.03 |
+| tt_025C_1v80 | contention-free | 0 fs | 0 fC | 2.3e-09 |
+| tt_025C_1v80 | cf, NAND->inverter (fault) | 74.4 ps | 0.724 fC | 0.03 |
+| tt_025C_0v50 | conventional | 0 fs | 0 fC | 0.0003 |
+| tt_025C_0v50 | contention-free | 0 fs | 0 fC | 1.2e-10 |
+| tt_025C_0v50 | cf, NAND->inverter (fault) | 0 fs | 0 fC | 0.0003 |
+| ss_n40C_0v50 | conventional | 0 fs | 0 fC | 8.8e-05 |
+| ss_n40C_0v50 | contention-free | 0 fs | 0 fC | 3.1e-13 |
+| ss_n40C_0v50 | cf, NAND->inverter (fault) | 0 fs | 0 fC | 8.8e-05 |
+| ss_100C_0v50 | conventional | 0 fs | 0 fC | 0.0048 |
+| ss_100C_0v50 | contention-free | 0 fs | 0 fC | 6.4e-08 |
+| ss_100C_0v50 | cf, NAND->inverter (fault) | 0 fs | 0 fC | 0.0048 |
+| ss_n40C_1v80 | conventional | 84.7 ps | 0.803 fC | 0.031 |
+| ss_n40C_1v80 | contention-free | 0 fs | 0 fC | 2.8e-13 |
+| ss_n40C_1v80 | cf, NAND->inverter (fault) | 84.7 ps | 0.803 fC | 0.031 |
+| ss_100C_1v80 | conventional | 104 ps | 0.802 fC | 0.032 |
+| ss_100C_1v80 | contention-free | 0 fs | 0 fC | 3.1e-08 |
+| ss_100C_1v80 | cf, NAND->inverter (fault) | 104 ps | 0.802 fC | 0.032 |
+
+At 0.5 V the conventional keeper conducts too (its peak is given), but below the 1 % criterion: the keeper sized for the cold leakage is tiny beside the lvt pull-down, so the overlap check (and the NAND-as-inverter fault) is decided at 1.8 V, where it is positive for the conventional keeper and exactly zero for the contention-free one.
+
+## 3-stage chain at fan-out 3: delay and energy
+
+Each stage's output drives A0 of three gates (next stage + two dummies; the last stage three dummies), all on one clock; other inputs low. Delay: CLK rise (50 %) to stage-3 output rise (50 %). Energy per cycle (evaluate + following precharge) of the three chain gates from VPWR and their CLK pins; switching = stage-1 A0 high, idle = all inputs low. Half period 2 ns at 1.8 V, 200 us at 0.5 V.
+
+| corner | version | delay | energy switching (of it CLK) | energy idle (of it CLK) |
+|---|---|---|---|---|
+| tt_025C_1v80 | conventional | 266 ps | 344 fJ (2.03 fJ) | 1.2 fJ (1.34 fJ) |
+| tt_025C_1v80 | contention-free | 252 ps | 325 fJ (6.25 fJ) | 63.1 fJ (4.88 fJ) |
+| tt_025C_0v50 | conventional | 406 ns | 32.1 fJ (0.106 fJ) | 9.35 fJ (0.0649 fJ) |
+| tt_025C_0v50 | contention-free | 407 ns | 31.2 fJ (0.394 fJ) | 13.2 fJ (0.36 fJ) |
+| ss_n40C_0v50 | conventional | 36.8 us | 26.2 fJ (0.107 fJ) | 0.103 fJ (0.0656 fJ) |
+| ss_n40C_0v50 | contention-free | 37 us | 25.9 fJ (0.382 fJ) | 3.63 fJ (0.338 fJ) |
+| ss_100C_0v50 | conventional | 157 ns | 229 fJ (0.108 fJ) | 252 fJ (0.0647 fJ) |
+| ss_100C_0v50 | contention-free | 156 ns | 211 fJ (0.39 fJ) | 256 fJ (0.358 fJ) |
+| ss_n40C_1v80 | conventional | 309 ps | 339 fJ (1.61 fJ) | 1.34 fJ (0.806 fJ) |
+| ss_n40C_1v80 | contention-free | 297 ps | 321 fJ (4.71 fJ) | 60.6 fJ (2.77 fJ) |
+| ss_100C_1v80 | conventional | 316 ps | 359 fJ (2.2 fJ) | 1.19 fJ (1.37 fJ) |
+| ss_100C_1v80 | contention-free | 297 ps | 336 fJ (6.43 fJ) | 64.8 fJ (4.95 fJ) |
+
+## Leakage (one gate, VPWR current at op, loop state preset and checked)
+
+States: pre = CLK low, inputs low; hold = CLK high, inputs low (D kept high); eval = CLK high, A0 high (D low).
+
+| corner | version | pre | hold | eval |
+|---|---|---|---|---|
+| tt_025C_1v80 | conventional | 371 pA | 371 pA | 214 pA |
+| tt_025C_1v80 | contention-free | 359 pA | 383 pA | 214 pA |
+| tt_025C_0v50 | conventional | 14.9 pA | 16.1 pA | 8.71 pA |
+| tt_025C_0v50 | contention-free | 12.3 pA | 19 pA | 8.7 pA |
+| ss_n40C_0v50 | conventional | 10.4 fA | 12.2 fA | 5.1 fA |
+| ss_n40C_0v50 | contention-free | 13.5 fA | 11.8 fA | -1.1 fA |
+| ss_100C_0v50 | conventional | 410 pA | 430 pA | 281 pA |
+| ss_100C_0v50 | contention-free | 353 pA | 489 pA | 281 pA |
+| ss_n40C_1v80 | conventional | 3.36 pA | 3.36 pA | 2.06 pA |
+| ss_n40C_1v80 | contention-free | 1.06 pA | 5.65 pA | 2.04 pA |
+| ss_100C_1v80 | conventional | 2.84 nA | 2.84 nA | 1.83 nA |
+| ss_100C_1v80 | contention-free | 2.71 nA | 2.98 nA | 1.83 nA |
+
+## Vector checks
+
+Precharge/evaluate cycles with all inputs low, each input high alone, all low; Y sampled at the end of every phase, full swing = within 5 % of the rail.
+
+- tt_025C_1v80: conventional pass, contention-free pass
+- tt_025C_0v50: conventional pass, contention-free pass
+- ss_n40C_0v50: conventional pass, contention-free pass
+- ss_100C_0v50: conventional pass, contention-free pass
+- ss_n40C_1v80: conventional pass, contention-free pass
+- ss_100C_1v80: conventional pass, contention-free pass
+
+## Run time
+
+One ngspice session per corner, 6 sessions in parallel: **141 s** wall (layouts drawn and extracted included); per session: tt_025C_1v80 136.6 s, tt_025C_0v50 132.7 s, ss_n40C_0v50 121.1 s, ss_100C_0v50 113.8 s, ss_n40C_1v80 139.6 s, ss_100C_1v80 138.6 s.
+
+The other ss corner (ss_100C_0v50) is in the tables for completeness.
