@@ -91,14 +91,14 @@ library ("ovgate__tt_025C_0v50") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.005194;
+            capacitance : 0.005532;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.004978;
+            fall_capacitance : 0.005478;
             max_transition : 1500;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.00541;
+            rise_capacitance : 0.005587;
         }
         pin ("X") {
             direction : "output";
@@ -107,21 +107,21 @@ library ("ovgate__tt_025C_0v50") {
                 fall_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.005013, 0.001284, -0.01365, -0.06909, -0.2455", \
-                        "0.004848, 0.00116, -0.01367, -0.06909, -0.2455", \
-                        "0.004835, 0.001128, -0.01371, -0.06911, -0.2455", \
-                        "0.004859, 0.001167, -0.01395, -0.06929, -0.2456", \
-                        "0.004815, 0.001108, -0.01389, -0.06921, -0.2455");
+                    values("0.005064, 0.001356, -0.01369, -0.06908, -0.2455", \
+                        "0.005018, 0.001336, -0.01368, -0.06908, -0.2455", \
+                        "0.004983, 0.00128, -0.01375, -0.06913, -0.2455", \
+                        "0.004857, 0.001205, -0.01382, -0.06916, -0.2455", \
+                        "0.004913, 0.001308, -0.01386, -0.06918, -0.2455");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.00613, 0.009752, 0.02512, 0.07931, 0.2568", \
-                        "0.006337, 0.01003, 0.02519, 0.07955, 0.2568", \
-                        "0.006151, 0.009969, 0.02508, 0.07948, 0.2567", \
-                        "0.00589, 0.009382, 0.02472, 0.07893, 0.2564", \
-                        "0.005886, 0.009609, 0.02471, 0.07877, 0.2565");
+                    values("0.006064, 0.009909, 0.02506, 0.0805, 0.2569", \
+                        "0.006087, 0.009838, 0.02503, 0.08047, 0.2569", \
+                        "0.005845, 0.009734, 0.02497, 0.08035, 0.2568", \
+                        "0.005614, 0.009232, 0.02419, 0.07963, 0.2561", \
+                        "0.00648, 0.009556, 0.02499, 0.08049, 0.2569");
                 }
             }
             max_capacitance : 2.016;
@@ -133,39 +133,39 @@ library ("ovgate__tt_025C_0v50") {
                 cell_fall ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("145.3, 160, 205.8, 350.8, 811.6", \
-                        "160.5, 176.8, 221.8, 366.5, 827.3", \
-                        "222.8, 239.4, 284.1, 429.1, 890.1", \
-                        "416.4, 438.6, 486.5, 631.5, 1093", \
-                        "866.4, 906.5, 975.3, 1141, 1595");
+                    values("145.1, 159.9, 205.4, 350.3, 811.1", \
+                        "161.7, 178.6, 223.5, 368, 828.6", \
+                        "225.2, 243.9, 288.2, 433.4, 894.4", \
+                        "435.6, 453.5, 497.9, 643.6, 1105", \
+                        "876.1, 913.9, 981.9, 1132, 1589");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("84.12, 106, 187.6, 490.7, 1453", \
-                        "102.3, 123.4, 206.2, 509.3, 1471", \
-                        "175.1, 196.5, 279.2, 583.5, 1545", \
-                        "375.7, 423.5, 503.1, 803.4, 1765", \
-                        "936.3, 990.6, 1106, 1403, 2362");
+                    values("84.12, 106, 187.5, 490.3, 1453", \
+                        "103.2, 124.8, 206.8, 509.5, 1472", \
+                        "178.8, 200, 282.8, 584.9, 1548", \
+                        "417.8, 439.6, 521, 823.6, 1786", \
+                        "973.7, 1013, 1104, 1403, 2363");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("49.83, 55.33, 101.5, 306.9, 978.4", \
-                        "54.4, 54.63, 100.2, 306.7, 978.3", \
-                        "52.1, 53.75, 99.93, 306.9, 978.3", \
-                        "102.9, 96.78, 104.4, 306.2, 979.4", \
-                        "223.6, 189, 197.6, 335.7, 980.1");
+                    values("52.78, 54.57, 101.2, 306.5, 978.4", \
+                        "56.55, 55.84, 99.83, 306.1, 978.3", \
+                        "49.2, 53.43, 99.11, 306.4, 978.5", \
+                        "41.92, 49.4, 97.93, 306, 978.5", \
+                        "103.9, 110.6, 139.3, 315.6, 979.1");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("36.1, 61.12, 185.2, 648.9, 2125", \
-                        "32.97, 63.45, 186.4, 651.1, 2126", \
-                        "33.22, 62.76, 186, 651.3, 2126", \
-                        "101.2, 115, 187.8, 649.1, 2125", \
-                        "130.6, 201.4, 241.1, 653.3, 2126");
+                    values("36.1, 61.12, 185.3, 649.5, 2126", \
+                        "34.6, 60.8, 185.4, 649.5, 2126", \
+                        "33.78, 63.31, 185.8, 649.7, 2126", \
+                        "49.73, 63.65, 185.7, 649.3, 2126", \
+                        "95.18, 109.1, 198.9, 650, 2126");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
@@ -206,14 +206,14 @@ library ("ovgate__tt_025C_0v50") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.001937;
+            capacitance : 0.002046;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.001837;
+            fall_capacitance : 0.002027;
             max_transition : 1500;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.002036;
+            rise_capacitance : 0.002064;
         }
         pin ("X") {
             direction : "output";
@@ -222,21 +222,21 @@ library ("ovgate__tt_025C_0v50") {
                 fall_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.001333, 0.000449, -0.003303, -0.01715, -0.06125", \
-                        "0.001409, 0.0004879, -0.003297, -0.01714, -0.06124", \
-                        "0.001418, 0.0004856, -0.003305, -0.01714, -0.06125", \
-                        "0.001355, 0.0004217, -0.00335, -0.01719, -0.06128", \
-                        "0.001362, 0.0004058, -0.003336, -0.01715, -0.06123");
+                    values("0.001384, 0.0004783, -0.003277, -0.01713, -0.06124", \
+                        "0.001393, 0.0004733, -0.003283, -0.01713, -0.06124", \
+                        "0.00138, 0.0004528, -0.003304, -0.01715, -0.06125", \
+                        "0.001341, 0.0004247, -0.003313, -0.01714, -0.06123", \
+                        "0.00137, 0.0004945, -0.003298, -0.01714, -0.06123");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.001665, 0.002571, 0.00637, 0.01993, 0.06428", \
-                        "0.001494, 0.002598, 0.006362, 0.01998, 0.06427", \
-                        "0.001464, 0.002578, 0.006337, 0.01997, 0.06426", \
-                        "0.001572, 0.002455, 0.006258, 0.01983, 0.06418", \
-                        "0.001577, 0.0025, 0.006271, 0.01983, 0.06423");
+                    values("0.00159, 0.002555, 0.006365, 0.0202, 0.06431", \
+                        "0.001601, 0.002553, 0.006358, 0.0202, 0.0643", \
+                        "0.001555, 0.002503, 0.006333, 0.02017, 0.06428", \
+                        "0.001498, 0.002433, 0.006219, 0.02006, 0.06417", \
+                        "0.001555, 0.002431, 0.006212, 0.02012, 0.06423");
                 }
             }
             max_capacitance : 0.504;
@@ -248,39 +248,39 @@ library ("ovgate__tt_025C_0v50") {
                 cell_fall ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("108.7, 123.8, 166.5, 310.4, 771.2", \
-                        "128.3, 140.3, 183.3, 326.5, 787.2", \
-                        "192.1, 203.9, 246.5, 389.9, 850.7", \
-                        "357.6, 381.9, 446.9, 589.8, 1051", \
-                        "741.2, 763.7, 868.7, 1026, 1477");
+                    values("109.9, 123.8, 167, 310.6, 771.4", \
+                        "129.7, 141.6, 184.8, 327.8, 788.5", \
+                        "193.5, 208.8, 250.6, 394.4, 855.3", \
+                        "393.5, 414.7, 457.2, 602.2, 1063", \
+                        "762.4, 800, 867, 1017, 1474");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("99.84, 122.1, 204.3, 506.1, 1470", \
-                        "116.6, 139, 221.3, 525.4, 1487", \
-                        "189.2, 211.3, 293.6, 598.7, 1560", \
-                        "397.4, 436.3, 516.7, 817, 1780", \
-                        "981.1, 1049, 1152, 1450, 2409");
+                    values("99.84, 122.1, 204.3, 506.5, 1469", \
+                        "118.5, 141.1, 223.1, 525.3, 1488", \
+                        "193.3, 215.8, 298.1, 600.4, 1563", \
+                        "433.6, 456.6, 538.5, 840.5, 1803", \
+                        "1017, 1057, 1148, 1447, 2408");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("35.28, 55.64, 93.4, 302.5, 974.9", \
-                        "43.32, 48.58, 93.7, 302, 974.9", \
-                        "41.37, 46.06, 93.03, 302.3, 974.9", \
-                        "85.82, 102.9, 129.1, 302.4, 974.4", \
-                        "142.2, 153.9, 232.6, 327.9, 973.7");
+                    values("37.59, 55.25, 94.23, 302.3, 974.2", \
+                        "43.32, 48.16, 93.66, 302, 974.1", \
+                        "43.12, 45.21, 92.13, 301.8, 974.2", \
+                        "45.18, 55.47, 93.62, 301.7, 974.2", \
+                        "102.5, 108.2, 134.4, 312.8, 975.4");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("36.54, 64.55, 186.9, 649.1, 2126", \
-                        "36.2, 63.64, 187.2, 651.6, 2126", \
-                        "35.91, 62.98, 186.5, 651.8, 2126", \
-                        "104.6, 114.1, 186.6, 650.4, 2126", \
-                        "191.2, 198.2, 226.5, 649.3, 2126");
+                    values("36.54, 64.79, 185.9, 649.9, 2126", \
+                        "38.9, 64.95, 185.8, 649.9, 2126", \
+                        "38.23, 64.81, 186.4, 649.7, 2126", \
+                        "43.56, 67.64, 185.6, 650, 2126", \
+                        "95.65, 108.3, 197.2, 650, 2126");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
@@ -321,14 +321,14 @@ library ("ovgate__tt_025C_0v50") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.004378;
+            capacitance : 0.004676;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.00413;
+            fall_capacitance : 0.004627;
             max_transition : 1500;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.004627;
+            rise_capacitance : 0.004725;
         }
         pin ("X") {
             direction : "output";
@@ -337,21 +337,21 @@ library ("ovgate__tt_025C_0v50") {
                 fall_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
-                    values("0.003961, 0.0009661, -0.01163, -0.05825, -0.2067", \
-                        "0.003998, 0.0009309, -0.01162, -0.05823, -0.2067", \
-                        "0.003995, 0.0009159, -0.01165, -0.05824, -0.2067", \
-                        "0.003986, 0.0009086, -0.01177, -0.05834, -0.2067", \
-                        "0.003898, 0.0007947, -0.01179, -0.05832, -0.2067");
+                    values("0.004186, 0.001067, -0.01159, -0.0582, -0.2066", \
+                        "0.004153, 0.001051, -0.01159, -0.0582, -0.2066", \
+                        "0.004134, 0.001014, -0.01164, -0.05823, -0.2066", \
+                        "0.003988, 0.0009193, -0.0117, -0.05825, -0.2066", \
+                        "0.004204, 0.0009095, -0.0117, -0.05829, -0.2067");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
-                    values("0.004536, 0.008562, 0.02112, 0.06632, 0.2159", \
-                        "0.005054, 0.008356, 0.02115, 0.06614, 0.2159", \
-                        "0.005206, 0.008253, 0.02111, 0.0661, 0.2159", \
-                        "0.004298, 0.008316, 0.02085, 0.06602, 0.2157", \
-                        "0.00509, 0.008188, 0.02092, 0.06621, 0.2158");
+                    values("0.005068, 0.008321, 0.02102, 0.06767, 0.2161", \
+                        "0.00496, 0.008361, 0.02101, 0.06765, 0.2161", \
+                        "0.00506, 0.00816, 0.02101, 0.06758, 0.216", \
+                        "0.004893, 0.008112, 0.02078, 0.06746, 0.2159", \
+                        "0.00493, 0.00886, 0.02099, 0.06796, 0.2164");
                 }
             }
             max_capacitance : 1.696;
@@ -363,39 +363,39 @@ library ("ovgate__tt_025C_0v50") {
                 cell_fall ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
-                    values("134.3, 155.9, 229.3, 497.6, 1351", \
-                        "148.3, 173, 245.7, 514.1, 1368", \
-                        "211.6, 235.9, 308.9, 577.3, 1431", \
-                        "388.5, 431.8, 507, 775, 1629", \
-                        "794.8, 870.8, 966.3, 1236, 2085");
+                    values("133.1, 156.4, 229.7, 498, 1352", \
+                        "149.4, 174.5, 246.8, 515.3, 1369", \
+                        "215.2, 238.9, 311.9, 580.4, 1434", \
+                        "423.3, 445.6, 520.2, 789, 1643", \
+                        "835.9, 878.7, 966.8, 1234, 2085");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
-                    values("121.1, 143.1, 213.2, 469, 1278", \
-                        "137.6, 160.9, 230, 484.4, 1295", \
-                        "210, 233, 302.5, 558.8, 1368", \
-                        "436.2, 462.2, 533, 787.4, 1597", \
-                        "1064, 1095, 1203, 1452, 2259");
+                    values("121.1, 143.1, 213.3, 467.5, 1277", \
+                        "139.8, 162.2, 232.2, 486.4, 1296", \
+                        "214.1, 237.2, 306.3, 561, 1371", \
+                        "456.9, 480.8, 550.7, 804.7, 1614", \
+                        "1074, 1113, 1196, 1447, 2256");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
-                    values("54.47, 64.73, 158.5, 541.3, 1758", \
-                        "53.2, 63.52, 158, 541.4, 1758", \
-                        "50.73, 62.3, 158.5, 541.4, 1758", \
-                        "102.9, 110.6, 162.2, 543.4, 1759", \
-                        "207.5, 225.7, 223.9, 549.4, 1759");
+                    values("55.36, 65.44, 158.5, 540.9, 1758", \
+                        "54.24, 64.43, 158.3, 541, 1758", \
+                        "41.73, 61.23, 158.1, 541, 1758", \
+                        "49.6, 60.33, 160, 541.1, 1758", \
+                        "98.54, 109.1, 181.4, 544.3, 1758");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
-                    values("41.6, 62.22, 158.8, 547.2, 1790", \
-                        "48.13, 64.71, 160.3, 547.8, 1789", \
-                        "46.53, 65.88, 159.6, 547.9, 1789", \
-                        "96.63, 75.42, 159, 547.4, 1790", \
-                        "179.7, 134.8, 210, 548.1, 1790");
+                    values("41.6, 62.58, 158, 548, 1790", \
+                        "41.46, 61.39, 157.8, 548, 1790", \
+                        "48.25, 59.63, 159, 547.9, 1790", \
+                        "42.96, 63, 157.6, 548.1, 1790", \
+                        "96.02, 106.1, 172.2, 548, 1790");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
@@ -548,14 +548,14 @@ library ("ovgate__tt_025C_0v50") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.02079;
+            capacitance : 0.02232;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.01934;
+            fall_capacitance : 0.02216;
             max_transition : 1500;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.02225;
+            rise_capacitance : 0.02248;
         }
         pin ("Y") {
             direction : "output";
@@ -564,21 +564,21 @@ library ("ovgate__tt_025C_0v50") {
                 fall_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("-0.0009468, -0.004581, -0.01964, -0.07508, -0.2515", \
-                        "-0.001136, -0.004859, -0.01981, -0.07521, -0.2516", \
-                        "-0.001157, -0.005019, -0.01992, -0.07526, -0.2516", \
-                        "-0.001476, -0.005146, -0.02012, -0.07539, -0.2517", \
-                        "-0.0008942, -0.004901, -0.02011, -0.07552, -0.2518");
+                    values("-0.0009575, -0.0047, -0.01979, -0.07523, -0.2516", \
+                        "-0.001096, -0.004772, -0.01983, -0.07525, -0.2517", \
+                        "-0.001359, -0.005026, -0.01997, -0.07531, -0.2517", \
+                        "-0.001303, -0.004998, -0.02011, -0.07541, -0.2517", \
+                        "-0.001003, -0.004905, -0.02009, -0.07553, -0.2518");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.006161, 0.01013, 0.02521, 0.08065, 0.2569", \
-                        "0.006337, 0.01016, 0.02528, 0.08074, 0.2571", \
-                        "0.006346, 0.01013, 0.02527, 0.08076, 0.2571", \
-                        "0.006118, 0.009595, 0.02412, 0.07933, 0.2556", \
-                        "0.007078, 0.0108, 0.02529, 0.08041, 0.2566");
+                    values("0.006394, 0.01019, 0.02536, 0.08078, 0.2572", \
+                        "0.006313, 0.01017, 0.02535, 0.08079, 0.2572", \
+                        "0.006203, 0.009896, 0.02499, 0.08042, 0.2568", \
+                        "0.006366, 0.01045, 0.02526, 0.08062, 0.257", \
+                        "0.006983, 0.01058, 0.02561, 0.08086, 0.2573");
                 }
             }
             max_capacitance : 2.016;
@@ -590,39 +590,39 @@ library ("ovgate__tt_025C_0v50") {
                 cell_fall ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("15.85, 25.84, 65.41, 210.3, 670.9", \
-                        "34.1, 43.58, 82.68, 227.2, 688.3", \
-                        "86.74, 112.7, 155.5, 299.7, 760.4", \
-                        "225, 307.6, 375.2, 531.7, 990.1", \
-                        "597, 737.3, 968.7, 1236, 1697");
+                    values("15.85, 25.84, 65.41, 210.3, 671.2", \
+                        "35.01, 44.76, 84.36, 229.3, 690.2", \
+                        "102.9, 118.4, 159.4, 304.1, 765", \
+                        "271.9, 322.9, 401.8, 548.7, 1009", \
+                        "614.6, 758.1, 984.9, 1243, 1704");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("25.65, 46.5, 128.9, 431.6, 1394", \
-                        "41.79, 62.64, 144.9, 446.9, 1410", \
-                        "91.35, 124.6, 206.1, 507.3, 1470", \
-                        "178.1, 279.1, 412.5, 711.8, 1673", \
-                        "297.3, 510, 878.5, 1322, 2284");
+                    values("25.65, 46.5, 129.1, 431.6, 1394", \
+                        "42.58, 63.77, 146.2, 448.4, 1411", \
+                        "101.8, 128.7, 210.9, 512.9, 1475", \
+                        "208.5, 290.3, 422.3, 724.3, 1687", \
+                        "303.9, 519.3, 885.2, 1325, 2287");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("12.88, 27.83, 83.86, 296.3, 968.1", \
-                        "18.44, 28.22, 84.08, 299.5, 970.2", \
-                        "68.29, 63.79, 87.8, 298.5, 970.2", \
-                        "192.3, 193.4, 142.8, 306.5, 968.7", \
-                        "328.1, 352.4, 361.4, 383.7, 970.6");
+                    values("12.88, 27.83, 83.86, 295.5, 967.6", \
+                        "14.55, 27.11, 83.5, 295.5, 967.6", \
+                        "45.42, 40.67, 85.14, 295.3, 967.7", \
+                        "104, 110.1, 121.6, 295.6, 967.6", \
+                        "280.2, 304.2, 324.5, 377.6, 967.7");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
                     values("26.79, 58.42, 183.1, 647, 2124", \
-                        "29.06, 59.31, 182.9, 647.1, 2124", \
-                        "76.1, 89.17, 183.4, 647.2, 2124", \
-                        "176.6, 231.7, 234.5, 648.6, 2124", \
-                        "441.7, 515.9, 571.8, 757, 2124");
+                        "26.87, 59.14, 182.8, 646.9, 2124", \
+                        "58.67, 72.09, 183.2, 647.2, 2124", \
+                        "165.1, 182, 225.4, 647.3, 2124", \
+                        "421.4, 490.1, 557.3, 745.8, 2124");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -663,14 +663,14 @@ library ("ovgate__tt_025C_0v50") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.002968;
+            capacitance : 0.003162;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.002792;
+            fall_capacitance : 0.003126;
             max_transition : 1500;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.003144;
+            rise_capacitance : 0.003199;
         }
         pin ("Y") {
             direction : "output";
@@ -679,21 +679,21 @@ library ("ovgate__tt_025C_0v50") {
                 fall_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("-4.311e-06, -0.0005166, -0.002392, -0.009321, -0.03137", \
-                        "-2.362e-05, -0.0005293, -0.002399, -0.009323, -0.03137", \
-                        "-5.954e-05, -0.0005479, -0.002412, -0.009328, -0.03138", \
-                        "-0.000121, -0.0005738, -0.002442, -0.009347, -0.03139", \
-                        "-4.57e-05, -0.0005411, -0.00244, -0.009364, -0.0314");
+                    values("-3.901e-05, -0.0005074, -0.002395, -0.009325, -0.03138", \
+                        "-5.976e-05, -0.0005177, -0.002399, -0.009326, -0.03138", \
+                        "-9.785e-05, -0.0005516, -0.002419, -0.009335, -0.03138", \
+                        "-7.373e-05, -0.0005474, -0.002437, -0.009348, -0.03139", \
+                        "-5.582e-05, -0.0005408, -0.002435, -0.009364, -0.0314");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("0.000907, 0.001397, 0.003285, 0.01022, 0.03225", \
-                        "0.0009049, 0.00139, 0.00328, 0.01021, 0.03225", \
-                        "0.0009049, 0.001388, 0.00328, 0.01022, 0.03226", \
-                        "0.0008779, 0.001317, 0.003137, 0.01004, 0.03207", \
-                        "0.001024, 0.001453, 0.003281, 0.01017, 0.0322");
+                    values("0.0009176, 0.001392, 0.003288, 0.01022, 0.03227", \
+                        "0.0009117, 0.001392, 0.00329, 0.01022, 0.03227", \
+                        "0.0008941, 0.001359, 0.003246, 0.01017, 0.03223", \
+                        "0.0009334, 0.001414, 0.003278, 0.0102, 0.03225", \
+                        "0.0009829, 0.001446, 0.003318, 0.01023, 0.03228");
                 }
             }
             max_capacitance : 0.252;
@@ -705,39 +705,39 @@ library ("ovgate__tt_025C_0v50") {
                 cell_fall ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("17.93, 27.85, 67.47, 212.4, 672.9", \
-                        "36.17, 45.54, 84.87, 229.4, 690.2", \
-                        "98.89, 115.8, 157.7, 301.8, 762.3", \
-                        "249.1, 314, 378.7, 533.8, 992.1", \
-                        "647.4, 757.6, 976.9, 1239, 1699");
+                    values("17.93, 27.85, 67.47, 212.4, 673.2", \
+                        "37.16, 47.05, 86.45, 231.3, 692.1", \
+                        "106.7, 121.5, 161.6, 306.2, 767", \
+                        "285.8, 329.7, 404.8, 550.8, 1011", \
+                        "654.1, 779.4, 991.8, 1245, 1706");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("30.13, 50.77, 133.3, 435.9, 1399", \
-                        "46.31, 67.05, 149.1, 451.2, 1414", \
-                        "104.2, 129.1, 210.3, 511.6, 1474", \
-                        "200, 292.1, 418, 716.2, 1677", \
-                        "351.5, 540.6, 889.4, 1326, 2288");
+                    values("30.13, 50.77, 133.3, 435.9, 1398", \
+                        "47.24, 68.26, 150.5, 452.8, 1415", \
+                        "108.5, 133.1, 215.3, 517.2, 1479", \
+                        "230.2, 303.2, 426.7, 728.8, 1691", \
+                        "361.1, 551, 896.9, 1329, 2291");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("14.79, 29.77, 86.44, 300.1, 971", \
-                        "19.58, 29.59, 86.89, 302.4, 972.9", \
-                        "66.82, 62.82, 90.11, 301.2, 973", \
-                        "203.8, 186.6, 144.8, 309.6, 971.6", \
-                        "318.6, 357.2, 358.8, 385.2, 973.3");
+                    values("14.79, 29.77, 86.44, 298.3, 970.2", \
+                        "16.56, 29.9, 86.79, 298.3, 970.2", \
+                        "43.49, 39.02, 87.77, 298.1, 970.3", \
+                        "108.8, 112.6, 123, 298.4, 970.2", \
+                        "286.1, 306.6, 324.7, 379.1, 970.3");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("31.35, 63.25, 189.2, 653.3, 2130", \
-                        "34.62, 64.47, 189.3, 653.4, 2130", \
-                        "78.45, 90.82, 189.6, 653.5, 2130", \
-                        "206.5, 229.5, 239.4, 654.6, 2130", \
-                        "465.8, 510.6, 572.9, 761.2, 2130");
+                    values("31.35, 63.25, 189.2, 653.4, 2130", \
+                        "34.27, 64.48, 189.3, 653.2, 2130", \
+                        "61.03, 76.18, 189.5, 653.6, 2130", \
+                        "169.3, 183.3, 228.6, 653.7, 2130", \
+                        "442.1, 498.1, 558.2, 750, 2130");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -778,14 +778,14 @@ library ("ovgate__tt_025C_0v50") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.005424;
+            capacitance : 0.005824;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.005044;
+            fall_capacitance : 0.00578;
             max_transition : 1500;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.005805;
+            rise_capacitance : 0.005867;
         }
         pin ("Y") {
             direction : "output";
@@ -794,21 +794,21 @@ library ("ovgate__tt_025C_0v50") {
                 fall_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("-0.0002786, -0.001188, -0.004952, -0.01881, -0.06291", \
-                        "-0.0002962, -0.001229, -0.004966, -0.01882, -0.06292", \
-                        "-0.0003006, -0.001267, -0.00499, -0.01883, -0.06292", \
-                        "-0.0003799, -0.001297, -0.005042, -0.01886, -0.06294", \
-                        "-0.0002358, -0.001237, -0.005039, -0.01889, -0.06297");
+                    values("-0.000249, -0.001185, -0.004959, -0.01882, -0.06292", \
+                        "-0.0002852, -0.001202, -0.004968, -0.01882, -0.06292", \
+                        "-0.0003506, -0.001267, -0.005003, -0.01884, -0.06293", \
+                        "-0.0003369, -0.001261, -0.005037, -0.01886, -0.06295", \
+                        "-0.0002626, -0.001238, -0.005035, -0.01889, -0.06297");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.001583, 0.002577, 0.006345, 0.02021, 0.06428", \
-                        "0.0016, 0.002555, 0.006336, 0.0202, 0.06428", \
-                        "0.001605, 0.002549, 0.006337, 0.02021, 0.06429", \
-                        "0.001547, 0.002417, 0.006049, 0.01985, 0.06391", \
-                        "0.001789, 0.002719, 0.00634, 0.02012, 0.06418");
+                    values("0.00161, 0.002559, 0.006352, 0.02021, 0.06431", \
+                        "0.001596, 0.00256, 0.006356, 0.02022, 0.06432", \
+                        "0.001569, 0.002492, 0.006266, 0.02012, 0.06423", \
+                        "0.00161, 0.00263, 0.006333, 0.02017, 0.06427", \
+                        "0.001764, 0.002663, 0.006421, 0.02023, 0.06433");
                 }
             }
             max_capacitance : 0.504;
@@ -820,39 +820,39 @@ library ("ovgate__tt_025C_0v50") {
                 cell_fall ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("15.88, 25.87, 65.43, 210.3, 670.8", \
-                        "34.14, 43.6, 82.7, 227.2, 688.1", \
-                        "86.98, 112.8, 155.5, 299.7, 760.3", \
-                        "225.5, 307.8, 375.3, 531.7, 989.9", \
-                        "598, 737.7, 968.9, 1237, 1697");
+                    values("15.88, 25.87, 65.43, 210.3, 671.1", \
+                        "35.05, 44.79, 84.39, 229.2, 690", \
+                        "103, 118.5, 159.5, 304.1, 764.9", \
+                        "272.2, 323, 401.9, 548.7, 1009", \
+                        "615.5, 758.5, 985, 1243, 1704");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("25.74, 46.59, 129, 431.6, 1394", \
-                        "41.88, 62.73, 144.9, 447, 1410", \
-                        "91.66, 124.8, 206.1, 507.3, 1470", \
-                        "178.5, 279.6, 412.6, 711.9, 1673", \
-                        "298.4, 510.6, 878.7, 1322, 2283");
+                    values("25.74, 46.59, 129.2, 431.6, 1394", \
+                        "42.67, 63.87, 146.3, 448.4, 1411", \
+                        "102, 128.8, 211, 512.9, 1475", \
+                        "209, 290.6, 422.3, 724.3, 1687", \
+                        "305.1, 520, 885.4, 1325, 2287");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("12.9, 27.85, 83.87, 296.2, 967.9", \
-                        "18.44, 28.22, 84.09, 299.4, 969.9", \
-                        "68.25, 63.71, 87.8, 298.4, 970", \
-                        "192.7, 193.3, 142.8, 306.5, 968.5", \
-                        "327.6, 352.5, 361.3, 383.6, 970.3");
+                    values("12.9, 27.85, 83.87, 295.5, 967.3", \
+                        "14.46, 27.14, 83.51, 295.5, 967.3", \
+                        "45.35, 40.58, 85.15, 295.3, 967.5", \
+                        "104.2, 110.2, 121.6, 295.6, 967.3", \
+                        "280.3, 304.1, 324.5, 377.6, 967.5");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("26.84, 58.49, 183.2, 647, 2124", \
-                        "29.2, 59.38, 183, 647.1, 2124", \
-                        "76.1, 89.15, 183.4, 647.2, 2124", \
-                        "176.8, 231.6, 234.6, 648.6, 2124", \
-                        "442.6, 515.7, 571.7, 757, 2124");
+                    values("26.84, 58.49, 183.1, 647, 2124", \
+                        "27.08, 59.22, 182.9, 646.9, 2123", \
+                        "58.67, 72.14, 183.3, 647.2, 2124", \
+                        "165.2, 182, 225.4, 647.3, 2123", \
+                        "421.7, 490.2, 557.2, 745.8, 2123");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

@@ -91,14 +91,14 @@ library ("ovgate__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.007226;
+            capacitance : 0.007455;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.007258;
+            fall_capacitance : 0.007417;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.007194;
+            rise_capacitance : 0.007493;
         }
         pin ("X") {
             direction : "output";
@@ -107,21 +107,21 @@ library ("ovgate__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.06999, 0.02204, -0.1705, -0.8872, -3.173", \
-                        "0.06799, 0.02047, -0.1717, -0.8878, -3.173", \
-                        "0.07373, 0.02418, -0.1702, -0.887, -3.172", \
-                        "0.09739, 0.0461, -0.1534, -0.8741, -3.161", \
-                        "0.121, 0.0647, -0.1387, -0.8547, -3.138");
+                    values("0.06995, 0.02203, -0.1706, -0.8872, -3.173", \
+                        "0.06984, 0.02164, -0.1711, -0.8877, -3.173", \
+                        "0.07316, 0.02377, -0.1702, -0.8867, -3.172", \
+                        "0.08606, 0.0332, -0.1636, -0.8802, -3.165", \
+                        "0.1256, 0.067, -0.135, -0.8533, -3.138");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.08438, 0.1353, 0.3344, 1.053, 3.337", \
-                        "0.08397, 0.1345, 0.3336, 1.053, 3.337", \
-                        "0.09333, 0.1419, 0.3378, 1.055, 3.34", \
-                        "0.08886, 0.1384, 0.336, 1.056, 3.341", \
-                        "0.1348, 0.1817, 0.3726, 1.085, 3.364");
+                    values("0.0844, 0.1351, 0.3329, 1.054, 3.341", \
+                        "0.08417, 0.1347, 0.3324, 1.054, 3.341", \
+                        "0.08706, 0.136, 0.3319, 1.053, 3.341", \
+                        "0.09599, 0.1428, 0.3371, 1.057, 3.345", \
+                        "0.1346, 0.1755, 0.3614, 1.079, 3.366");
                 }
             }
             max_capacitance : 2.016;
@@ -133,39 +133,39 @@ library ("ovgate__tt_025C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.09417, 0.1129, 0.162, 0.3044, 0.7403", \
-                        "0.1045, 0.1235, 0.1726, 0.315, 0.7509", \
-                        "0.1465, 0.1649, 0.2141, 0.3567, 0.7926", \
-                        "0.2494, 0.2609, 0.3315, 0.4727, 0.908", \
-                        "0.3617, 0.3817, 0.4943, 0.6574, 1.092");
+                    values("0.09417, 0.1129, 0.162, 0.3044, 0.7402", \
+                        "0.106, 0.1233, 0.1727, 0.315, 0.751", \
+                        "0.1474, 0.1658, 0.215, 0.3575, 0.7934", \
+                        "0.24, 0.2656, 0.3197, 0.4652, 0.9008", \
+                        "0.4042, 0.4327, 0.5016, 0.6568, 1.094");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.0746, 0.09599, 0.161, 0.3781, 1.068", \
-                        "0.08289, 0.1042, 0.1687, 0.387, 1.075", \
-                        "0.1159, 0.1368, 0.2014, 0.4184, 1.107", \
-                        "0.1236, 0.1584, 0.2388, 0.4542, 1.143", \
-                        "0.1351, 0.1686, 0.2589, 0.4803, 1.166");
+                    values("0.0746, 0.09599, 0.161, 0.3783, 1.067", \
+                        "0.08362, 0.1049, 0.1699, 0.3872, 1.076", \
+                        "0.1132, 0.1348, 0.1996, 0.4169, 1.105", \
+                        "0.1509, 0.173, 0.2417, 0.459, 1.147", \
+                        "0.1492, 0.1823, 0.2606, 0.4821, 1.171");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.02997, 0.04436, 0.09348, 0.2837, 0.9064", \
-                        "0.03029, 0.04457, 0.0934, 0.2835, 0.9051", \
-                        "0.03106, 0.04494, 0.09442, 0.2838, 0.9077", \
-                        "0.0774, 0.09584, 0.1387, 0.2898, 0.9064", \
-                        "0.132, 0.1658, 0.2156, 0.3183, 0.9101");
+                    values("0.02997, 0.04436, 0.09348, 0.2833, 0.9047", \
+                        "0.03378, 0.04333, 0.09249, 0.2823, 0.9046", \
+                        "0.02893, 0.04397, 0.09347, 0.283, 0.9047", \
+                        "0.05058, 0.06418, 0.1036, 0.2861, 0.9046", \
+                        "0.06741, 0.08171, 0.126, 0.2962, 0.907");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.0299, 0.0516, 0.1368, 0.4669, 1.518", \
-                        "0.0303, 0.05325, 0.1378, 0.466, 1.518", \
-                        "0.04425, 0.05938, 0.1381, 0.4672, 1.519", \
-                        "0.09329, 0.1213, 0.16, 0.4655, 1.52", \
-                        "0.1053, 0.1416, 0.1862, 0.4769, 1.517");
+                    values("0.0299, 0.0516, 0.1368, 0.4651, 1.515", \
+                        "0.03024, 0.05208, 0.1368, 0.4652, 1.515", \
+                        "0.03626, 0.05644, 0.1376, 0.465, 1.515", \
+                        "0.05819, 0.06806, 0.1467, 0.4653, 1.515", \
+                        "0.07209, 0.09079, 0.1647, 0.4711, 1.516");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
@@ -206,14 +206,14 @@ library ("ovgate__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.002444;
+            capacitance : 0.002516;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.002455;
+            fall_capacitance : 0.002514;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.002432;
+            rise_capacitance : 0.002518;
         }
         pin ("X") {
             direction : "output";
@@ -222,21 +222,21 @@ library ("ovgate__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.01907, 0.007155, -0.04103, -0.2202, -0.7916", \
-                        "0.01835, 0.006765, -0.04135, -0.2204, -0.7918", \
-                        "0.0197, 0.007482, -0.04109, -0.2203, -0.7917", \
-                        "0.02634, 0.01339, -0.03679, -0.2172, -0.7891", \
-                        "0.03004, 0.01674, -0.03351, -0.2125, -0.7834");
+                    values("0.01906, 0.007154, -0.04103, -0.2202, -0.7916", \
+                        "0.019, 0.007023, -0.04122, -0.2204, -0.7918", \
+                        "0.01966, 0.007441, -0.04107, -0.2202, -0.7916", \
+                        "0.02289, 0.009747, -0.03955, -0.2188, -0.79", \
+                        "0.03248, 0.01782, -0.0326, -0.2123, -0.7835");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.0215, 0.03415, 0.08399, 0.2639, 0.8347", \
-                        "0.02127, 0.03389, 0.08372, 0.2638, 0.8347", \
-                        "0.02266, 0.03495, 0.08421, 0.2639, 0.835", \
-                        "0.02195, 0.03435, 0.0838, 0.264, 0.8351", \
-                        "0.03026, 0.04218, 0.09087, 0.2703, 0.8407");
+                    values("0.02136, 0.03401, 0.08357, 0.2639, 0.8358", \
+                        "0.0213, 0.03391, 0.08343, 0.2638, 0.8357", \
+                        "0.02243, 0.03448, 0.08327, 0.2635, 0.8355", \
+                        "0.02343, 0.0353, 0.0841, 0.264, 0.8362", \
+                        "0.03318, 0.04352, 0.08973, 0.2692, 0.8409");
                 }
             }
             max_capacitance : 0.504;
@@ -248,39 +248,39 @@ library ("ovgate__tt_025C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.09116, 0.1081, 0.154, 0.2865, 0.6945", \
-                        "0.1017, 0.1189, 0.1648, 0.2973, 0.7054", \
-                        "0.1419, 0.1597, 0.2063, 0.339, 0.7469", \
-                        "0.2476, 0.2564, 0.3235, 0.4565, 0.8633", \
-                        "0.3589, 0.3725, 0.4815, 0.6384, 1.046");
+                    values("0.09116, 0.1081, 0.154, 0.2865, 0.6942", \
+                        "0.1016, 0.1184, 0.1648, 0.2974, 0.7052", \
+                        "0.1443, 0.1615, 0.2074, 0.3401, 0.7479", \
+                        "0.2364, 0.2616, 0.3135, 0.4497, 0.8572", \
+                        "0.3936, 0.4229, 0.4899, 0.638, 1.047");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.0746, 0.09396, 0.154, 0.3605, 1.015", \
-                        "0.08319, 0.1025, 0.1625, 0.3694, 1.024", \
-                        "0.117, 0.1365, 0.1968, 0.4025, 1.057", \
-                        "0.1245, 0.1613, 0.2385, 0.4423, 1.096", \
-                        "0.1426, 0.195, 0.2787, 0.4894, 1.142");
+                    values("0.0746, 0.09396, 0.154, 0.3602, 1.014", \
+                        "0.08388, 0.1031, 0.163, 0.3694, 1.024", \
+                        "0.1175, 0.1362, 0.1961, 0.4018, 1.056", \
+                        "0.1589, 0.1824, 0.2474, 0.4533, 1.108", \
+                        "0.1795, 0.2064, 0.2839, 0.4932, 1.147");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.02928, 0.0396, 0.08314, 0.2509, 0.8021", \
-                        "0.02883, 0.04029, 0.08298, 0.2505, 0.8035", \
-                        "0.03115, 0.04115, 0.08387, 0.2511, 0.8032", \
-                        "0.07657, 0.0866, 0.1357, 0.2575, 0.8049", \
-                        "0.1289, 0.1452, 0.2147, 0.2881, 0.8107");
+                    values("0.02928, 0.0396, 0.08314, 0.2509, 0.8014", \
+                        "0.03273, 0.04176, 0.08303, 0.2493, 0.8016", \
+                        "0.02726, 0.03998, 0.08302, 0.2496, 0.8014", \
+                        "0.04404, 0.06284, 0.09578, 0.2544, 0.8015", \
+                        "0.06475, 0.07583, 0.1199, 0.265, 0.804");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.02751, 0.04806, 0.1293, 0.4432, 1.452", \
-                        "0.02832, 0.0492, 0.1294, 0.4457, 1.453", \
-                        "0.04341, 0.05566, 0.13, 0.4439, 1.45", \
-                        "0.09432, 0.1215, 0.1527, 0.4448, 1.451", \
-                        "0.1151, 0.1447, 0.1706, 0.4561, 1.45");
+                    values("0.02751, 0.04806, 0.1293, 0.4429, 1.449", \
+                        "0.02731, 0.0485, 0.1294, 0.4427, 1.449", \
+                        "0.03468, 0.05212, 0.1297, 0.4433, 1.449", \
+                        "0.05376, 0.06697, 0.1381, 0.4439, 1.449", \
+                        "0.07218, 0.09201, 0.1574, 0.4493, 1.45");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
@@ -321,14 +321,14 @@ library ("ovgate__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.006088;
+            capacitance : 0.006275;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.006125;
+            fall_capacitance : 0.006255;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.006051;
+            rise_capacitance : 0.006294;
         }
         pin ("X") {
             direction : "output";
@@ -337,21 +337,21 @@ library ("ovgate__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
-                    values("0.05252, 0.0135, -0.1475, -0.75, -2.673", \
-                        "0.0515, 0.01245, -0.1482, -0.7502, -2.673", \
-                        "0.05277, 0.01299, -0.1486, -0.7505, -2.673", \
-                        "0.0829, 0.03759, -0.1331, -0.7407, -2.665", \
-                        "0.08387, 0.04211, -0.1233, -0.7267, -2.648");
+                    values("0.0525, 0.0135, -0.1476, -0.75, -2.673", \
+                        "0.05242, 0.01321, -0.148, -0.7503, -2.673", \
+                        "0.05506, 0.0148, -0.1475, -0.7497, -2.672", \
+                        "0.06087, 0.01868, -0.1446, -0.7462, -2.668", \
+                        "0.08672, 0.04111, -0.1257, -0.7285, -2.65");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
-                    values("0.07484, 0.1157, 0.2829, 0.8876, 2.806", \
-                        "0.0739, 0.1156, 0.2822, 0.8873, 2.806", \
-                        "0.07518, 0.1167, 0.2827, 0.8873, 2.807", \
-                        "0.08336, 0.1219, 0.2858, 0.8898, 2.808", \
-                        "0.1188, 0.1548, 0.3111, 0.9094, 2.826");
+                    values("0.07427, 0.116, 0.2811, 0.8874, 2.812", \
+                        "0.07384, 0.1156, 0.2808, 0.887, 2.811", \
+                        "0.07485, 0.1158, 0.2799, 0.8862, 2.81", \
+                        "0.0818, 0.1207, 0.2837, 0.8885, 2.813", \
+                        "0.1062, 0.1421, 0.3001, 0.9058, 2.829");
                 }
             }
             max_capacitance : 1.696;
@@ -363,39 +363,39 @@ library ("ovgate__tt_025C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
-                    values("0.09539, 0.1183, 0.186, 0.4092, 1.113", \
-                        "0.1059, 0.129, 0.1968, 0.4201, 1.123", \
-                        "0.1462, 0.1696, 0.2376, 0.461, 1.165", \
-                        "0.246, 0.2615, 0.3431, 0.5615, 1.264", \
-                        "0.3594, 0.376, 0.4898, 0.7148, 1.418");
+                    values("0.09539, 0.1183, 0.186, 0.4092, 1.112", \
+                        "0.1074, 0.1294, 0.1968, 0.42, 1.123", \
+                        "0.1475, 0.1703, 0.2381, 0.4613, 1.165", \
+                        "0.2324, 0.2612, 0.3332, 0.5573, 1.261", \
+                        "0.3592, 0.3951, 0.4813, 0.7097, 1.414");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
-                    values("0.09354, 0.1152, 0.1752, 0.3604, 0.9396", \
-                        "0.1014, 0.1234, 0.1832, 0.3686, 0.9471", \
-                        "0.1349, 0.1571, 0.2174, 0.4025, 0.9819", \
-                        "0.1771, 0.2039, 0.2769, 0.4628, 1.042", \
-                        "0.2397, 0.2795, 0.3564, 0.5505, 1.129");
+                    values("0.09354, 0.1152, 0.1752, 0.3601, 0.9391", \
+                        "0.1021, 0.1239, 0.1838, 0.3687, 0.9477", \
+                        "0.1362, 0.158, 0.218, 0.4028, 0.9821", \
+                        "0.1948, 0.2204, 0.2855, 0.4718, 1.051", \
+                        "0.2463, 0.2802, 0.3585, 0.5532, 1.132");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
-                    values("0.03317, 0.05157, 0.1309, 0.4385, 1.436", \
-                        "0.0331, 0.05202, 0.1305, 0.4396, 1.435", \
-                        "0.03427, 0.05238, 0.1314, 0.4391, 1.437", \
-                        "0.08454, 0.1076, 0.1632, 0.4408, 1.434", \
-                        "0.1324, 0.1543, 0.2298, 0.4547, 1.433");
+                    values("0.03317, 0.05157, 0.1309, 0.4392, 1.431", \
+                        "0.03524, 0.05219, 0.1321, 0.4391, 1.431", \
+                        "0.03256, 0.05231, 0.1316, 0.4394, 1.431", \
+                        "0.04884, 0.0704, 0.1383, 0.4396, 1.431", \
+                        "0.06882, 0.09244, 0.1565, 0.445, 1.432");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
-                    values("0.03478, 0.0528, 0.1231, 0.396, 1.278", \
-                        "0.03253, 0.05434, 0.1231, 0.3948, 1.281", \
-                        "0.04201, 0.05452, 0.1243, 0.3954, 1.276", \
-                        "0.117, 0.1136, 0.1451, 0.3973, 1.281", \
-                        "0.09034, 0.1204, 0.1641, 0.4146, 1.278");
+                    values("0.03478, 0.0528, 0.1231, 0.3942, 1.276", \
+                        "0.03524, 0.05317, 0.123, 0.3941, 1.276", \
+                        "0.03718, 0.05305, 0.1239, 0.3942, 1.276", \
+                        "0.05463, 0.06853, 0.1335, 0.3958, 1.276", \
+                        "0.07688, 0.09249, 0.1575, 0.4039, 1.277");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
@@ -548,14 +548,14 @@ library ("ovgate__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.02942;
+            capacitance : 0.03007;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.02954;
+            fall_capacitance : 0.03005;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.02931;
+            rise_capacitance : 0.03009;
         }
         pin ("Y") {
             direction : "output";
@@ -564,21 +564,21 @@ library ("ovgate__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("-0.03583, -0.08229, -0.2766, -0.9944, -3.28", \
-                        "-0.03544, -0.08299, -0.2769, -0.9945, -3.28", \
-                        "-0.02704, -0.07889, -0.2761, -0.9939, -3.28", \
-                        "-0.001098, -0.06422, -0.2716, -0.9918, -3.278", \
-                        "0.1352, 0.06019, -0.1917, -0.9597, -3.264");
+                    values("-0.03716, -0.08327, -0.2771, -0.995, -3.281", \
+                        "-0.04001, -0.08589, -0.2782, -0.9951, -3.281", \
+                        "-0.03085, -0.08248, -0.2784, -0.9952, -3.281", \
+                        "-0.001099, -0.06286, -0.2714, -0.9932, -3.279", \
+                        "0.1269, 0.05139, -0.2002, -0.9632, -3.265");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.09561, 0.1482, 0.347, 1.066, 3.349", \
-                        "0.0952, 0.1457, 0.345, 1.065, 3.349", \
-                        "0.1046, 0.1524, 0.3463, 1.065, 3.348", \
-                        "0.1579, 0.198, 0.3767, 1.079, 3.356", \
-                        "0.2817, 0.3079, 0.4626, 1.134, 3.38");
+                    values("0.09562, 0.1482, 0.3467, 1.065, 3.353", \
+                        "0.09552, 0.1462, 0.3453, 1.065, 3.353", \
+                        "0.1033, 0.1508, 0.3455, 1.065, 3.353", \
+                        "0.1449, 0.1884, 0.3663, 1.073, 3.356", \
+                        "0.2781, 0.3064, 0.4635, 1.138, 3.39");
                 }
             }
             max_capacitance : 2.016;
@@ -590,39 +590,39 @@ library ("ovgate__tt_025C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.02472, 0.03531, 0.07341, 0.2104, 0.6458", \
-                        "0.02939, 0.04177, 0.08009, 0.2171, 0.6524", \
-                        "0.03664, 0.05412, 0.1128, 0.2509, 0.6862", \
-                        "-0.00623, 0.0577, 0.1524, 0.3591, 0.7981", \
-                        "-0.05197, 0.008655, 0.1695, 0.5091, 1.119");
+                    values("0.02472, 0.03531, 0.07341, 0.2104, 0.6456", \
+                        "0.0301, 0.04232, 0.08081, 0.2179, 0.6531", \
+                        "0.03225, 0.05951, 0.1133, 0.2519, 0.6869", \
+                        "0.0243, 0.06311, 0.1602, 0.3622, 0.8011", \
+                        "-0.04473, 0.01656, 0.1746, 0.512, 1.121");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
                     values("0.03142, 0.04793, 0.1082, 0.3248, 1.013", \
-                        "0.03987, 0.05663, 0.1169, 0.3338, 1.022", \
-                        "0.0622, 0.0935, 0.1589, 0.3746, 1.063", \
-                        "0.115, 0.1538, 0.2702, 0.5122, 1.197", \
-                        "0.2172, 0.2902, 0.4596, 0.8543, 1.598");
+                        "0.04015, 0.057, 0.1173, 0.3338, 1.022", \
+                        "0.06559, 0.09005, 0.1583, 0.3744, 1.062", \
+                        "0.1141, 0.1567, 0.2715, 0.5141, 1.2", \
+                        "0.2228, 0.2851, 0.459, 0.8555, 1.598");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.01381, 0.02608, 0.07945, 0.276, 0.9018", \
-                        "0.02012, 0.03031, 0.07985, 0.2781, 0.9042", \
-                        "0.05305, 0.07395, 0.0991, 0.2753, 0.9032", \
-                        "0.1486, 0.178, 0.1803, 0.3334, 0.9031", \
-                        "0.1843, 0.252, 0.333, 0.5512, 1.051");
+                    values("0.01381, 0.02608, 0.07945, 0.2749, 0.8998", \
+                        "0.02032, 0.02813, 0.07995, 0.2754, 0.8999", \
+                        "0.04834, 0.06274, 0.09692, 0.2756, 0.8996", \
+                        "0.07884, 0.1016, 0.1683, 0.3279, 0.9001", \
+                        "0.1662, 0.2051, 0.306, 0.5404, 1.045");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.02141, 0.04363, 0.1317, 0.4638, 1.516", \
-                        "0.02494, 0.04457, 0.1318, 0.4644, 1.515", \
-                        "0.06031, 0.07671, 0.141, 0.4642, 1.516", \
-                        "0.1214, 0.174, 0.2381, 0.4838, 1.513", \
-                        "0.266, 0.2881, 0.3888, 0.7033, 1.562");
+                    values("0.02141, 0.04363, 0.1317, 0.4619, 1.512", \
+                        "0.02604, 0.04384, 0.1319, 0.4625, 1.512", \
+                        "0.0637, 0.07069, 0.1391, 0.4624, 1.512", \
+                        "0.09014, 0.1283, 0.2152, 0.4819, 1.512", \
+                        "0.1797, 0.2293, 0.3744, 0.6974, 1.557");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -663,14 +663,14 @@ library ("ovgate__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.004009;
+            capacitance : 0.004128;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.004036;
+            fall_capacitance : 0.004116;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.003982;
+            rise_capacitance : 0.004141;
         }
         pin ("Y") {
             direction : "output";
@@ -679,21 +679,21 @@ library ("ovgate__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("-0.00326, -0.009173, -0.03354, -0.1233, -0.4091", \
-                        "-0.003869, -0.009665, -0.03376, -0.1234, -0.4091", \
-                        "-0.002787, -0.009022, -0.03362, -0.1234, -0.4091", \
-                        "0.0003926, -0.007276, -0.03315, -0.1232, -0.4091", \
-                        "0.01766, 0.008393, -0.02297, -0.1193, -0.4075");
+                    values("-0.003414, -0.009298, -0.03363, -0.1234, -0.4091", \
+                        "-0.003646, -0.009569, -0.03376, -0.1234, -0.4091", \
+                        "-0.003063, -0.009397, -0.0339, -0.1235, -0.4092", \
+                        "0.0004317, -0.007189, -0.03318, -0.1234, -0.4092", \
+                        "0.01665, 0.007322, -0.02412, -0.1197, -0.4077");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("0.01385, 0.02035, 0.04511, 0.135, 0.4202", \
-                        "0.0134, 0.01971, 0.04468, 0.1348, 0.4201", \
-                        "0.01409, 0.02018, 0.04462, 0.1346, 0.42", \
-                        "0.02084, 0.02611, 0.04868, 0.1364, 0.4207", \
-                        "0.03664, 0.04015, 0.05969, 0.1434, 0.4235");
+                    values("0.01385, 0.02035, 0.04509, 0.1349, 0.4208", \
+                        "0.01347, 0.01981, 0.04475, 0.1347, 0.4207", \
+                        "0.01457, 0.02048, 0.04473, 0.1346, 0.4207", \
+                        "0.0193, 0.02497, 0.04729, 0.1354, 0.4207", \
+                        "0.03599, 0.03979, 0.05972, 0.1439, 0.4247");
                 }
             }
             max_capacitance : 0.252;
@@ -705,39 +705,39 @@ library ("ovgate__tt_025C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("0.01647, 0.0257, 0.06065, 0.1881, 0.5933", \
-                        "0.02304, 0.03407, 0.06913, 0.1966, 0.6018", \
-                        "0.03071, 0.04457, 0.1013, 0.2314, 0.6363", \
-                        "-0.01101, 0.04751, 0.1381, 0.3393, 0.7499", \
-                        "-0.05737, -0.001687, 0.1537, 0.4822, 1.071");
+                    values("0.01647, 0.0257, 0.06065, 0.1881, 0.5931", \
+                        "0.02337, 0.03452, 0.06956, 0.1971, 0.6022", \
+                        "0.02662, 0.05096, 0.1028, 0.2324, 0.6374", \
+                        "0.01935, 0.05492, 0.1483, 0.3428, 0.7528", \
+                        "-0.04891, 0.008138, 0.1592, 0.4856, 1.073");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("0.02399, 0.03863, 0.0943, 0.2955, 0.936", \
-                        "0.03478, 0.04918, 0.1049, 0.3064, 0.9472", \
-                        "0.05726, 0.0858, 0.1479, 0.3485, 0.989", \
-                        "0.1109, 0.146, 0.2589, 0.4881, 1.125", \
-                        "0.2162, 0.2857, 0.4471, 0.8265, 1.53");
+                    values("0.02399, 0.03863, 0.0943, 0.2955, 0.9359", \
+                        "0.03483, 0.04917, 0.1046, 0.3064, 0.9469", \
+                        "0.06294, 0.08405, 0.1477, 0.3484, 0.9888", \
+                        "0.1104, 0.1502, 0.2603, 0.4898, 1.128", \
+                        "0.2199, 0.2792, 0.4461, 0.8279, 1.53");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("0.01329, 0.02374, 0.07044, 0.2415, 0.7883", \
-                        "0.02129, 0.02889, 0.07068, 0.243, 0.7891", \
-                        "0.05663, 0.06931, 0.09588, 0.2429, 0.7896", \
-                        "0.1393, 0.1783, 0.1736, 0.3018, 0.7889", \
-                        "0.1895, 0.2515, 0.3285, 0.5222, 0.9543");
+                    values("0.01329, 0.02374, 0.07044, 0.2415, 0.7855", \
+                        "0.02208, 0.0286, 0.07044, 0.2415, 0.7854", \
+                        "0.0436, 0.06377, 0.08858, 0.2429, 0.7859", \
+                        "0.08099, 0.1017, 0.1612, 0.2992, 0.7865", \
+                        "0.1683, 0.2057, 0.3009, 0.5184, 0.9454");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("0.01992, 0.04081, 0.1235, 0.428, 1.392", \
-                        "0.02483, 0.04178, 0.1237, 0.4274, 1.39", \
-                        "0.06017, 0.07775, 0.1329, 0.4279, 1.393", \
-                        "0.1272, 0.1735, 0.2376, 0.4549, 1.392", \
-                        "0.2669, 0.289, 0.3872, 0.6779, 1.45");
+                    values("0.01992, 0.04081, 0.1235, 0.4262, 1.389", \
+                        "0.02519, 0.04285, 0.1238, 0.4271, 1.39", \
+                        "0.06595, 0.07034, 0.1339, 0.427, 1.389", \
+                        "0.09307, 0.1281, 0.2113, 0.4495, 1.389", \
+                        "0.1845, 0.2305, 0.3698, 0.6725, 1.445");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -778,14 +778,14 @@ library ("ovgate__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.007565;
+            capacitance : 0.00779;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.007613;
+            fall_capacitance : 0.007757;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.007518;
+            rise_capacitance : 0.007823;
         }
         pin ("Y") {
             direction : "output";
@@ -794,21 +794,21 @@ library ("ovgate__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("-0.008765, -0.02054, -0.06935, -0.2489, -0.8204", \
-                        "-0.009806, -0.02135, -0.0696, -0.2489, -0.8204", \
-                        "-0.007259, -0.01988, -0.06922, -0.2488, -0.8203", \
-                        "-0.0003347, -0.01612, -0.0682, -0.2484, -0.8202", \
-                        "0.03472, 0.01582, -0.04756, -0.2405, -0.8171");
+                    values("-0.009048, -0.02073, -0.06939, -0.2489, -0.8204", \
+                        "-0.009401, -0.02122, -0.06963, -0.249, -0.8204", \
+                        "-0.007629, -0.02057, -0.06978, -0.2492, -0.8206", \
+                        "-0.0002543, -0.01592, -0.06822, -0.2488, -0.8205", \
+                        "0.03281, 0.01361, -0.0499, -0.2414, -0.8175");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.02461, 0.03772, 0.0873, 0.2671, 0.8376", \
-                        "0.02398, 0.03662, 0.08654, 0.2667, 0.8375", \
-                        "0.02557, 0.03768, 0.08651, 0.2664, 0.8372", \
-                        "0.0394, 0.04974, 0.09464, 0.2699, 0.8387", \
-                        "0.07147, 0.07797, 0.1166, 0.2839, 0.8441");
+                    values("0.02461, 0.03771, 0.08726, 0.2668, 0.8387", \
+                        "0.02412, 0.03682, 0.08667, 0.2666, 0.8386", \
+                        "0.02648, 0.03822, 0.08667, 0.2664, 0.8386", \
+                        "0.03612, 0.04736, 0.09187, 0.268, 0.8386", \
+                        "0.07021, 0.07734, 0.1167, 0.2849, 0.8465");
                 }
             }
             max_capacitance : 0.504;
@@ -820,39 +820,39 @@ library ("ovgate__tt_025C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.01565, 0.02492, 0.05999, 0.1881, 0.5957", \
-                        "0.02166, 0.03294, 0.06827, 0.1964, 0.604", \
-                        "0.02862, 0.04247, 0.1003, 0.2312, 0.6384", \
-                        "-0.01869, 0.0379, 0.1352, 0.3388, 0.7519", \
-                        "-0.06499, -0.01179, 0.1484, 0.4804, 1.072");
+                    values("0.01565, 0.02492, 0.05999, 0.1881, 0.5955", \
+                        "0.02079, 0.03352, 0.0688, 0.197, 0.6044", \
+                        "0.02439, 0.04747, 0.1017, 0.2323, 0.6395", \
+                        "0.01285, 0.04915, 0.1459, 0.3423, 0.7547", \
+                        "-0.06096, -0.0007663, 0.1542, 0.4839, 1.074");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.02258, 0.03732, 0.09432, 0.2999, 0.9545", \
-                        "0.03278, 0.04787, 0.1047, 0.3106, 0.9654", \
-                        "0.05356, 0.08287, 0.1476, 0.3525, 1.007", \
-                        "0.1072, 0.1404, 0.2575, 0.4913, 1.142", \
-                        "0.2019, 0.2786, 0.4425, 0.828, 1.544");
+                    values("0.02258, 0.03732, 0.09432, 0.2999, 0.954", \
+                        "0.03287, 0.04776, 0.1045, 0.3105, 0.9649", \
+                        "0.05812, 0.0816, 0.1474, 0.3523, 1.007", \
+                        "0.1017, 0.1446, 0.2584, 0.493, 1.145", \
+                        "0.2083, 0.2713, 0.4421, 0.8293, 1.545");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.01155, 0.02167, 0.0696, 0.2441, 0.8014", \
-                        "0.02295, 0.02764, 0.06976, 0.245, 0.8003", \
-                        "0.05693, 0.06594, 0.09596, 0.2453, 0.8022", \
-                        "0.1199, 0.1775, 0.1726, 0.304, 0.7997", \
-                        "0.198, 0.2465, 0.3258, 0.5232, 0.9648");
+                    values("0.01155, 0.02167, 0.0696, 0.244, 0.7979", \
+                        "0.02124, 0.0278, 0.06963, 0.2435, 0.7978", \
+                        "0.04217, 0.06282, 0.08824, 0.2452, 0.798", \
+                        "0.07869, 0.0998, 0.1598, 0.3019, 0.7989", \
+                        "0.1634, 0.2006, 0.2982, 0.519, 0.9563");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.01757, 0.03903, 0.1252, 0.4419, 1.45", \
-                        "0.02183, 0.0401, 0.1253, 0.4409, 1.451", \
-                        "0.05598, 0.07676, 0.1347, 0.4416, 1.448", \
-                        "0.1249, 0.1678, 0.2386, 0.4698, 1.452", \
-                        "0.2577, 0.2874, 0.3865, 0.6877, 1.503");
+                    values("0.01757, 0.03903, 0.1252, 0.4419, 1.447", \
+                        "0.02337, 0.04131, 0.1253, 0.4415, 1.447", \
+                        "0.06552, 0.07066, 0.1357, 0.4418, 1.447", \
+                        "0.09032, 0.1251, 0.212, 0.4634, 1.447", \
+                        "0.177, 0.2232, 0.3674, 0.683, 1.5");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

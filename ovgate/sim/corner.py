@@ -28,10 +28,10 @@ VEC_LOAD = 5e-15                 # F on every vector output: a few gate inputs
 TIMING = {
     1.8: dict(vec_step=5e-9, vec_edge=50e-12,
               slews=(0.01, 0.04, 0.15, 0.5, 1.5),           # ns, 20-80 %
-              half=20e-9, tmax=0.2e-9),
+              half=20e-9, tmax=0.05e-9),
     0.5: dict(vec_step=10e-6, vec_edge=50e-9,
               slews=(10.0, 40.0, 150.0, 500.0, 1500.0),
-              half=30e-6, tmax=0.2e-6),
+              half=30e-6, tmax=0.05e-6),
 }
 # cold ss at 0.5 V is ~30x slower than tt (inv_2 on 5 fF: 1.2 us against 40 ns; the
 # svt pfet is then deep below threshold), so its vector steps are 10x longer

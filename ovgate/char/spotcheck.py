@@ -1,0 +1,82 @@
+"""Re-simulate one arc per cell at a table point and compare with a Liberty file.
+
+The point is an interior one (middle slew, middle load) of each cell's first timing arc;
+both cell_rise and cell_fall there must lie within TOLERANCE of a fresh simulation on the
+extracted netlist, in a bench of its own (one instance per cell, one session).
+"""
+from liberty.parser import parse_liberty
+
+from .. import paths
+from ..sim import ngspice, netlist, vectors
+from ..sim.corner import SLEW_FRACTION, timing
+
+TOLERANCE = 0.10
+
+
+def table_points(lib_text):
+    """Per logic cell: the arc and the middle table point with its rise/fall delays (ns)."""
+    lib = parse_liberty(lib_text)
+    pts = {}
+    for cell in lib.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        for pin in cell.get_groups("pin"):
+            timings = pin.get_groups("timing")
+            if not timings:
+                continue
+            t = timings[0]
+            got = dict(out=str(pin.args[0]).strip('"'), pin=str(t["related_pin"]).strip('"'),
+                       sense=str(t["timing_sense"]).strip('"'))
+            for edge in ("rise", "fall"):
+                g = t.get_group(f"cell_{edge}")
+                v, i1, i2 = g.get_array("values"), g.get_array("index_1")[0], g.get_array("index_2")[0]
+                i, j = len(i1) // 2, len(i2) // 2
+                got.update(slew=float(i1[i]), load=float(i2[j]), **{edge: float(v[i][j])})
+            pts[name] = got
+            break
+    return pts
+
+
+def resimulate(points, corner):
+    """Measured cell_rise/cell_fall (ns) at each cell's table point, one session."""
+    section, temp, vdd = ngspice.CORNERS[corner]
+    half = timing(vdd)["half"]          # the edges as far apart as in characterization
+    lines, ctl, includes = [], [], set()
+    for k, (cell, p) in enumerate(sorted(points.items())):
+        sp = netlist.rc_netlist(cell)
+        includes.add(sp)
+        side = next(s for pin, out, _, s in vectors.arcs(cell) if pin == p["pin"] and out == p["out"])
+        r = p["slew"] * 1e-9 / SLEW_FRACTION
+        t1, t2 = half / 4, half
+        nets = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", p["pin"]: f"in{k}", p["out"]: f"out{k}"}
+        nets.update({s: ("vdd" if v else "0") for s, v in side.items()})
+        for o in netlist.ports(sp, cell):
+            nets.setdefault(o, f"n{k}_{o}")
+        lines += [f"Vin{k} in{k} 0 PWL(0 0 {t1:.6g} 0 {t1 + r:.6g} {vdd} {t2:.6g} {vdd} {t2 + r:.6g} 0)",
+                  f"Cl{k} out{k} 0 {p['load'] * 1e-12:.6g}",
+                  netlist.instance(f"u{k}", cell, netlist.ports(sp, cell), nets)]
+        first = "RISE" if p["sense"] == "positive_unate" else "FALL"
+        second = "FALL" if first == "RISE" else "RISE"
+        for edge_in, edge_out in (("RISE", first), ("FALL", second)):
+            ctl += [f"meas tran d{k}{edge_out.lower()} TRIG v(in{k}) VAL={vdd / 2} {edge_in}=1 "
+                    f"TARG v(out{k}) VAL={vdd / 2} {edge_out}=1",
+                    f'echo "RESULT cell={cell} edge={edge_out.lower()} v=$&d{k}{edge_out.lower()}"']
+    stop = 2 * half
+    deck = "\n".join([f"* spot check {corner}", ngspice.header(section).strip(), f".temp {temp}",
+                      ".options klu", f"Vdd vdd 0 {vdd}"] + [f".include {s}" for s in sorted(includes)]
+                     + lines + [".control", f"tran {stop / 20000:.4g} {stop:.4g} 0 {stop / 2000:.4g}"]
+                     + ctl + ["quit", ".endc", ".end", ""])
+    rows, _ = ngspice.session(deck, paths.stage_dir("spotcheck", corner), name=corner)
+    return {(r["cell"], r["edge"]): r["v"] * 1e9 for r in rows}
+
+
+def compare(points, measured):
+    """Failure strings for every table delay more than TOLERANCE from the re-simulation."""
+    fails = []
+    for cell, p in sorted(points.items()):
+        for edge in ("rise", "fall"):
+            sim, tab = measured[(cell, edge)], p[edge]
+            err = abs(tab - sim) / abs(sim)
+            if err > TOLERANCE:
+                fails.append(f"{cell}: cell_{edge} {p['pin']}->{p['out']} at slew {p['slew']} ns, load "
+                             f"{p['load']} pF: table {tab:.4g} ns, re-simulated {sim:.4g} ns ({err:.0%} off)")
+    return fails

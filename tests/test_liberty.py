@@ -1,0 +1,90 @@
+"""Liberty: regenerated equals committed, OpenSTA and liberty-parser read it, and one arc
+per cell re-simulates within 10 % of its table (and a halved delay is caught)."""
+import re
+import subprocess
+
+import pytest
+import simrun
+from liberty.parser import parse_liberty
+
+from ovgate import cells, paths
+from ovgate.char import liberty, spotcheck
+from ovgate.sim import corner
+
+LIBS = {c: paths.LIB / f"ovgate__{c}.lib" for c in corner.LIBERTY_CORNERS}
+
+
+@pytest.fixture(scope="module")
+def results():
+    return simrun.results()
+
+
+@pytest.mark.parametrize("name", corner.LIBERTY_CORNERS)
+def test_committed_equals_regenerated(results, name):
+    out = liberty.write(results[name])
+    assert LIBS[name].read_text() == out.read_text(), \
+        f"{LIBS[name]} differs from {out}: characterization changed; install with 'python -m ovgate lib --install'"
+
+
+@pytest.mark.parametrize("name", corner.LIBERTY_CORNERS)
+def test_liberty_parser_reads_every_cell(name):
+    lib = parse_liberty(LIBS[name].read_text())
+    got = {str(c.args[0]).strip('"'): c for c in lib.get_groups("cell")}
+    assert sorted(got) == cells.names(liberty.LIBERTY_KINDS)
+    for n, c in got.items():
+        assert {str(g.args[0]).strip('"') for g in c.get_groups("pg_pin")} == {"VPWR", "VGND", "VPB", "VNB"}, n
+        if cells.get(n)["kind"] == "logic":
+            outs = [p for p in c.get_groups("pin") if str(p["direction"]) == "output"]
+            assert all(p.get_groups("timing") and p.get_groups("internal_power") for p in outs), n
+            assert c.get_groups("leakage_power"), n
+
+
+@pytest.mark.parametrize("name", corner.LIBERTY_CORNERS)
+def test_opensta_reads_and_times(tmp_path, name):
+    logic = cells.names(("logic",))
+    # a chain through every logic cell, plus a tie cell driving nothing
+    wires, insts, prev = [], [], "a"
+    for k, c in enumerate(logic):
+        e = cells.get(c)
+        insts.append(f"  {c} u{k} (.{e['inputs'][0]}(in_{k}), .{e['outputs'][0]}(n{k}));")
+        wires += [f"in_{k}", f"n{k}"]
+        insts.append(f"  assign in_{k} = {prev};")
+        prev = f"n{k}"
+    v = tmp_path / "chain.v"
+    v.write_text("module chain (a, y);\n  input a; output y;\n  wire " + ", ".join(wires) + ";\n"
+                 + "\n".join(insts) + f"\n  assign y = {prev};\nendmodule\n")
+    tcl = tmp_path / "sta.tcl"
+    tcl.write_text("\n".join([f"read_liberty {LIBS[name]}"]
+                             + [f"report_lib_cell ovgate__{name}/{c}" for c in cells.names(liberty.LIBERTY_KINDS)]
+                             + [f"read_verilog {v}", "link_design chain",
+                                "create_clock -name clk -period 1000000", "set_input_delay 0 -clock clk [get_ports a]",
+                                "set_output_delay 0 -clock clk [get_ports y]", "set_load 0.005 [get_ports y]",
+                                "report_checks -path_delay max", "exit", ""]))
+    p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0, out
+    assert not re.search(r"\b(Warning|Error)\b", out), out
+    assert "slack (MET)" in out and all(f"({c})" in out for c in logic), out
+
+
+def halve_cell_rise(text, cell):
+    """A damaged copy: every value of the first cell_rise table of `cell` halved."""
+    start = text.index(f'cell ("{cell}")')
+    t0 = text.index("cell_rise", start)
+    v0 = text.index("values(", t0)
+    v1 = text.index(");", v0)
+    halved = re.sub(r"-?\d+(\.\d+)?(e-?\d+)?", lambda m: liberty.num(float(m.group(0)) / 2), text[v0:v1])
+    return text[:v0] + halved + text[v1:]
+
+
+@pytest.mark.parametrize("name", corner.LIBERTY_CORNERS)
+def test_arc_resimulates_within_10_percent(name):
+    text = LIBS[name].read_text()
+    points = spotcheck.table_points(text)
+    assert sorted(points) == cells.names(("logic",))
+    measured = spotcheck.resimulate(points, name)
+    fails = spotcheck.compare(points, measured)
+    assert fails == [], "\n".join(fails)
+    victim = cells.names(("logic",))[0]
+    damaged = spotcheck.compare(spotcheck.table_points(halve_cell_rise(text, victim)), measured)
+    assert len(damaged) == 1 and damaged[0].startswith(f"{victim}: cell_rise"), damaged
