@@ -20,14 +20,18 @@ from ..cells import dnor8
 from ..sim import netlist, ngspice
 from . import netinfo, variants
 
-# time scale per supply: 0.5 V is about 1000x slower (cookbook 8); ramps checked quasi-static
+# time scale per supply: h fits the slowest corner's chain (ss_n40C_0v50: about 37 us);
+# the margin ramps are long enough that 10x slower moves the margin by < 1 mV (3 mV for
+# the weak keeper at ss_n40C_0v50), i.e. quasi-static
 TIMING = {1.8: dict(half=2e-9, edge=20e-12, ramp=10e-6),
           0.5: dict(half=200e-6, edge=20e-9, ramp=10.0)}
 SLOW_CHECK = 10                      # factor of the slower repeat of the margin ramp
 SWEEP_LK = (1.0, 1.1, 1.2, 1.3, 1.4, 1.6, 2.0)   # schematic keeper lengths (um) for sizing
 FANOUT, STAGES = 3, 3
 VEC_LOAD = 5e-15                     # F on each vector output
-OPTIONS = ".options gmin=1e-15 abstol=1e-15 reltol=1e-4 method=gear"   # cookbook 8: 0.5 V leakage
+# gmin/abstol: cookbook 8 (0.5 V leakage); trtol=1 keeps steps short through every edge, so the
+# 0.5 V currents are resolved for the overlap and energy integrals
+OPTIONS = ".options gmin=1e-15 abstol=1e-15 reltol=1e-4 method=gear trtol=1"
 LEAK_STATES = {"pre": dict(CLK=0), "hold": dict(CLK=1), "eval": dict(CLK=1, A0=1)}
 
 

@@ -66,13 +66,18 @@ def plot_overlap(corners, out):
     for ax, c in zip(np.atleast_1d(axs), corners):
         r = analyze_meta(c)
         h = r["timing"]["half"]
-        w = analyze.window(waves(c, "fast"), h, 1.6 * h)
-        t = (w["time"] - h) / h
+        w = analyze.window(waves(c, "fast"), h, 2 * h)
+        ipd = np.abs(w["ipd_conv"])
+        # zoom on the discharge: three times as long as the pull-down stays above 1 % of its peak
+        t_end = 3 * (w["time"][ipd > analyze.OVERLAP_FRACTION * ipd.max()][-1] - h)
+        w = analyze.window(w, h, h + t_end)
+        t = (w["time"] - h) * 1e9
         for key, col in (("conv", "C0"), ("cf", "C1"), ("cf_nand_as_inv", "C3")):
             ax.plot(t, np.abs(w[f"ipd_{key}"]), color=col, lw=0.8, label=f"pull-down, {NAMES[key]}")
             ax.plot(t, np.abs(w[f"ikeep_{key}"]), color=col, ls="--", label=f"keeper, {NAMES[key]}")
-        ax.set(title=f"{c} (skew 0)", xlabel="time after CLK rise / half period", ylabel="|channel current| (A)",
-               yscale="log", ylim=(1e-4 * max(np.abs(w["ipd_conv"]).max(), 1e-15), None))
+        ax.axhline(analyze.OVERLAP_FRACTION * ipd.max(), color="k", lw=0.5)
+        ax.set(title=f"{c} (skew 0)", xlabel="time after CLK edge start (ns)", ylabel="|channel current| (A)",
+               yscale="log", ylim=(1e-7 * ipd.max(), 2 * ipd.max()))
     np.atleast_1d(axs)[0].legend(fontsize=6)
     fig.tight_layout()
     fig.savefig(out, dpi=120)
@@ -158,9 +163,11 @@ def write(results, wall):
             cells_.append(f"{ms * 1e3:.1f} mV = {100 * ms / r['vdd']:.1f} % ({(ms - m) * 1e3:+.1f} mV)"
                           f"{'' if ok else ' **FAIL**'}")
         L.append(f"| {c} | " + " | ".join(cells_) + " |")
-    L += ["", "The shrunk keeper (L = 2.0 um) fails the 10 % test at tt_025C_0v50 on its extracted "
-          "layout; on the extracted layouts (smaller drain junctions than the schematic's defaults) "
-          f"the cold slow corner is no longer the binding one.", ""]
+    L += ["", "The shrunk keeper (L = 2.0 um, planted fault) fails the 10 % test at tt_025C_0v50 on "
+          "its extracted layout. On the extracted layouts (drain junctions smaller than the "
+          "schematic's default areas, so less leakage) the cold slow corner is no longer the "
+          "binding one and the chosen keeper has headroom (about 15 % of VDD at tt_025C_0v50): the "
+          "sizing from the schematic sweep is conservative.", ""]
 
     # overlap
     L += ["## Overlap current (discharging evaluation, stage 1 of each chain)", "",
@@ -196,9 +203,16 @@ def write(results, wall):
             L.append(f"| {c} | {NAMES[k]} | {si(ch['delay'], 's')} | {si(ch['energy_switching'], 'J')} "
                      f"({si(ch['energy_switching_clk'], 'J')}) | {si(ch['energy_idle'], 'J')} "
                      f"({si(ch['energy_idle_clk'], 'J')}) |")
-    L += ["", "## Leakage (one gate, VPWR current at op, loop state preset and checked)", "",
+    L += ["", "At 1.8 V the contention-free chain is faster (no keeper fight) and its switching energy "
+          "lower, as in the paper; its idle cycle costs more, because the NAND output (the keeper "
+          "gate) swings every cycle whenever D stays high, and its clock pins add the NAND's clock "
+          "gates. At 0.5 V the half period is set by the slowest corner, so idle energy there is "
+          "mostly leakage, and the keepers, far below the pull-downs' strength, no longer set the "
+          "delay.", "",
+          "## Leakage (one gate, VPWR current at op, loop state preset and checked)", "",
           "States: pre = CLK low, inputs low; hold = CLK high, inputs low (D kept high); "
-          "eval = CLK high, A0 high (D low).", "",
+          "eval = CLK high, A0 high (D low). At ss_n40C_0v50 the currents are a few fA, at the "
+          "solver's abstol (1 fA): read them as an order of magnitude.", "",
           "| corner | version | pre | hold | eval |", "|---|---|---|---|---|"]
     for c in corners:
         for k in variants.CELLS:

@@ -4,7 +4,7 @@ Regenerate with `python -m ovgate study` (plots in `build/study/`: `noise_margin
 
 Cells: `ovgate__dnor8_conv` (keeper gate = inverter of D) and `ovgate__dnor8_cf` (keeper gate = NAND2(D, CLK), clock devices 0.42/0.15). Both: precharge pfet 0.84/0.15, pull-downs nfet_01v8_lvt 0.84/0.15 x 8, output inverter 0.42/1.68, keeper pfet_01v8 W/L = 0.42/1.2 um.
 
-Slow corner: **ss_n40C_0v50** (chain delay at 0.5 V ss_n40C_0v50: 37 us, ss_100C_0v50: 157 ns); at 1.8 V its twin ss_n40C_1v80.
+Slow corner: **ss_n40C_0v50** (chain delay at 0.5 V ss_n40C_0v50: 35.7 us, ss_100C_0v50: 157 ns); at 1.8 V its twin ss_n40C_1v80.
 
 ## Keeper sizing (noise margin, paper's definition)
 
@@ -30,7 +30,7 @@ Extracted re-measurement (margin at the ramp / change with the 10x slower ramp):
 |---|---|---|---|---|
 | tt_025C_1v80 | 503.5 mV = 28.0 % (-0.1 mV) | 503.5 mV = 28.0 % (-0.1 mV) | 482.9 mV = 26.8 % (-0.2 mV) | 482.9 mV = 26.8 % (-0.2 mV) |
 | tt_025C_0v50 | 74.4 mV = 14.9 % (+0.0 mV) | 74.3 mV = 14.9 % (+0.0 mV) | 33.9 mV = 6.8 % (-0.0 mV) **FAIL** | 33.9 mV = 6.8 % (-0.0 mV) **FAIL** |
-| ss_n40C_0v50 | 131.7 mV = 26.3 % (-0.8 mV) | 131.7 mV = 26.3 % (-0.9 mV) | 80.2 mV = 16.0 % (-3.3 mV) | 80.2 mV = 16.0 % (-3.3 mV) |
+| ss_n40C_0v50 | 131.7 mV = 26.3 % (-0.9 mV) | 131.7 mV = 26.3 % (-0.9 mV) | 80.2 mV = 16.0 % (-3.3 mV) | 80.2 mV = 16.0 % (-3.3 mV) |
 | ss_100C_0v50 | 117.6 mV = 23.5 % (+0.0 mV) | 117.3 mV = 23.5 % (+0.0 mV) | 77.1 mV = 15.4 % (-0.0 mV) | 76.8 mV = 15.4 % (-0.0 mV) |
 | ss_n40C_1v80 | 627.1 mV = 34.8 % (-0.1 mV) | 627.1 mV = 34.8 % (-0.1 mV) | 612.5 mV = 34.0 % (-0.2 mV) | 612.5 mV = 34.0 % (-0.2 mV) |
 | ss_100C_1v80 | 497.2 mV = 27.6 % (-0.2 mV) | 497.2 mV = 27.6 % (-0.2 mV) | 470.8 mV = 26.2 % (-0.3 mV) | 470.8 mV = 26.2 % (-0.3 mV) |
@@ -43,24 +43,24 @@ Channel currents (`@m.<path>[id]` of the BSIM4 device: conduction only, no displ
 
 | corner | version | overlap time | keeper charge in overlap | keeper peak / pull-down peak |
 |---|---|---|---|---|
-| tt_025C_1v80 | conventional | 74.4 ps | 0.724 fC | 0.03 |
-| tt_025C_1v80 | contention-free | 0 fs | 0 fC | 2.3e-09 |
-| tt_025C_1v80 | cf, NAND->inverter (fault) | 74.4 ps | 0.724 fC | 0.03 |
-| tt_025C_0v50 | conventional | 0 fs | 0 fC | 0.0003 |
+| tt_025C_1v80 | conventional | 79.6 ps | 0.757 fC | 0.031 |
+| tt_025C_1v80 | contention-free | 0 fs | 0 fC | 2.2e-09 |
+| tt_025C_1v80 | cf, NAND->inverter (fault) | 79.6 ps | 0.757 fC | 0.031 |
+| tt_025C_0v50 | conventional | 0 fs | 0 fC | 0.00029 |
 | tt_025C_0v50 | contention-free | 0 fs | 0 fC | 1.2e-10 |
-| tt_025C_0v50 | cf, NAND->inverter (fault) | 0 fs | 0 fC | 0.0003 |
-| ss_n40C_0v50 | conventional | 0 fs | 0 fC | 8.8e-05 |
+| tt_025C_0v50 | cf, NAND->inverter (fault) | 0 fs | 0 fC | 0.00029 |
+| ss_n40C_0v50 | conventional | 0 fs | 0 fC | 9.2e-05 |
 | ss_n40C_0v50 | contention-free | 0 fs | 0 fC | 3.1e-13 |
-| ss_n40C_0v50 | cf, NAND->inverter (fault) | 0 fs | 0 fC | 8.8e-05 |
+| ss_n40C_0v50 | cf, NAND->inverter (fault) | 0 fs | 0 fC | 9.2e-05 |
 | ss_100C_0v50 | conventional | 0 fs | 0 fC | 0.0048 |
 | ss_100C_0v50 | contention-free | 0 fs | 0 fC | 6.4e-08 |
 | ss_100C_0v50 | cf, NAND->inverter (fault) | 0 fs | 0 fC | 0.0048 |
-| ss_n40C_1v80 | conventional | 84.7 ps | 0.803 fC | 0.031 |
-| ss_n40C_1v80 | contention-free | 0 fs | 0 fC | 2.8e-13 |
-| ss_n40C_1v80 | cf, NAND->inverter (fault) | 84.7 ps | 0.803 fC | 0.031 |
-| ss_100C_1v80 | conventional | 104 ps | 0.802 fC | 0.032 |
-| ss_100C_1v80 | contention-free | 0 fs | 0 fC | 3.1e-08 |
-| ss_100C_1v80 | cf, NAND->inverter (fault) | 104 ps | 0.802 fC | 0.032 |
+| ss_n40C_1v80 | conventional | 93.9 ps | 0.854 fC | 0.031 |
+| ss_n40C_1v80 | contention-free | 0 fs | 0 fC | 1.7e-13 |
+| ss_n40C_1v80 | cf, NAND->inverter (fault) | 93.9 ps | 0.854 fC | 0.031 |
+| ss_100C_1v80 | conventional | 105 ps | 0.813 fC | 0.032 |
+| ss_100C_1v80 | contention-free | 0 fs | 0 fC | 2.6e-08 |
+| ss_100C_1v80 | cf, NAND->inverter (fault) | 105 ps | 0.813 fC | 0.032 |
 
 At 0.5 V the conventional keeper conducts too (its peak is given), but below the 1 % criterion: the keeper sized for the cold leakage is tiny beside the lvt pull-down, so the overlap check (and the NAND-as-inverter fault) is decided at 1.8 V, where it is positive for the conventional keeper and exactly zero for the contention-free one.
 
@@ -70,18 +70,18 @@ Each stage's output drives A0 of three gates (next stage + two dummies; the last
 
 | corner | version | delay | energy switching (of it CLK) | energy idle (of it CLK) |
 |---|---|---|---|---|
-| tt_025C_1v80 | conventional | 266 ps | 344 fJ (2.03 fJ) | 1.2 fJ (1.34 fJ) |
-| tt_025C_1v80 | contention-free | 252 ps | 325 fJ (6.25 fJ) | 63.1 fJ (4.88 fJ) |
-| tt_025C_0v50 | conventional | 406 ns | 32.1 fJ (0.106 fJ) | 9.35 fJ (0.0649 fJ) |
-| tt_025C_0v50 | contention-free | 407 ns | 31.2 fJ (0.394 fJ) | 13.2 fJ (0.36 fJ) |
-| ss_n40C_0v50 | conventional | 36.8 us | 26.2 fJ (0.107 fJ) | 0.103 fJ (0.0656 fJ) |
-| ss_n40C_0v50 | contention-free | 37 us | 25.9 fJ (0.382 fJ) | 3.63 fJ (0.338 fJ) |
-| ss_100C_0v50 | conventional | 157 ns | 229 fJ (0.108 fJ) | 252 fJ (0.0647 fJ) |
-| ss_100C_0v50 | contention-free | 156 ns | 211 fJ (0.39 fJ) | 256 fJ (0.358 fJ) |
-| ss_n40C_1v80 | conventional | 309 ps | 339 fJ (1.61 fJ) | 1.34 fJ (0.806 fJ) |
-| ss_n40C_1v80 | contention-free | 297 ps | 321 fJ (4.71 fJ) | 60.6 fJ (2.77 fJ) |
-| ss_100C_1v80 | conventional | 316 ps | 359 fJ (2.2 fJ) | 1.19 fJ (1.37 fJ) |
-| ss_100C_1v80 | contention-free | 297 ps | 336 fJ (6.43 fJ) | 64.8 fJ (4.95 fJ) |
+| tt_025C_1v80 | conventional | 263 ps | 343 fJ (1.38 fJ) | 0.89 fJ (0.929 fJ) |
+| tt_025C_1v80 | contention-free | 249 ps | 322 fJ (3.68 fJ) | 62.1 fJ (3.41 fJ) |
+| tt_025C_0v50 | conventional | 385 ns | 32.3 fJ (0.0805 fJ) | 9.33 fJ (0.0386 fJ) |
+| tt_025C_0v50 | contention-free | 386 ns | 31.4 fJ (0.287 fJ) | 13.1 fJ (0.252 fJ) |
+| ss_n40C_0v50 | conventional | 35.5 us | 26.1 fJ (0.0816 fJ) | 0.0806 fJ (0.04 fJ) |
+| ss_n40C_0v50 | contention-free | 35.7 us | 25.8 fJ (0.28 fJ) | 3.56 fJ (0.235 fJ) |
+| ss_100C_0v50 | conventional | 157 ns | 229 fJ (0.0812 fJ) | 252 fJ (0.0372 fJ) |
+| ss_100C_0v50 | contention-free | 156 ns | 211 fJ (0.281 fJ) | 256 fJ (0.247 fJ) |
+| ss_n40C_1v80 | conventional | 306 ps | 339 fJ (1.2 fJ) | 0.708 fJ (0.772 fJ) |
+| ss_n40C_1v80 | contention-free | 293 ps | 320 fJ (3.16 fJ) | 59.7 fJ (2.93 fJ) |
+| ss_100C_1v80 | conventional | 312 ps | 358 fJ (1.52 fJ) | 0.936 fJ (0.94 fJ) |
+| ss_100C_1v80 | contention-free | 294 ps | 333 fJ (3.74 fJ) | 63.7 fJ (3.29 fJ) |
 
 ## Leakage (one gate, VPWR current at op, loop state preset and checked)
 
@@ -115,6 +115,6 @@ Precharge/evaluate cycles with all inputs low, each input high alone, all low; Y
 
 ## Run time
 
-One ngspice session per corner, 6 sessions in parallel: **141 s** wall (layouts drawn and extracted included); per session: tt_025C_1v80 136.6 s, tt_025C_0v50 132.7 s, ss_n40C_0v50 121.1 s, ss_100C_0v50 113.8 s, ss_n40C_1v80 139.6 s, ss_100C_1v80 138.6 s.
+One ngspice session per corner, 6 sessions in parallel: **130 s** wall (layouts drawn and extracted included); per session: tt_025C_1v80 128.2 s, tt_025C_0v50 112.8 s, ss_n40C_0v50 95.2 s, ss_100C_0v50 119.0 s, ss_n40C_1v80 120.8 s, ss_100C_1v80 118.9 s.
 
 The other ss corner (ss_100C_0v50) is in the tables for completeness.
