@@ -43,6 +43,17 @@ def analyze_meta(corner):
     return json.loads((paths.BUILD / "study" / corner / "results.json").read_text())
 
 
+def extracted_sweep(results, version):
+    """{L: [(margin at the slow ramp, holds 10 %) per corner]} over the extracted layouts."""
+    out = {}
+    for c, r in results.items():
+        for key, lk in r["keeper_l"].items():
+            if key.split("_")[0] == version and key in r["margin_slow"]:
+                m = min(r["margin"][key], r["margin_slow"][key])
+                out.setdefault(lk, []).append((r["margin_slow"][key], m >= 0.1 * r["vdd"]))
+    return dict(sorted(out.items()))
+
+
 def plot_margins(corners, out):
     fig, axs = plt.subplots(1, len(corners), figsize=(4.2 * len(corners), 3.6))
     for ax, c in zip(np.atleast_1d(axs), corners):
@@ -163,18 +174,30 @@ def write(results, wall):
             cells_.append(f"{ms * 1e3:.1f} mV = {100 * ms / r['vdd']:.1f} % ({(ms - m) * 1e3:+.1f} mV)"
                           f"{'' if ok else ' **FAIL**'}")
         L.append(f"| {c} | " + " | ".join(cells_) + " |")
-    L += ["", "The shrunk keeper (L = 2.0 um, planted fault) fails the 10 % test at tt_025C_0v50 on "
-          "its extracted layout. On the extracted layouts (drain junctions smaller than the "
-          "schematic's default areas, so less leakage) the cold slow corner is no longer the "
-          "binding one and the chosen keeper has headroom (about 15 % of VDD at tt_025C_0v50): the "
-          "sizing from the schematic sweep is conservative.", ""]
+    L += ["", "Extracted keeper-length sweep (layouts drawn with each length, margin at the 10x "
+          "slower ramp; conventional, the contention-free cell within a few mV):", "",
+          "| L (um) | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    sweep = extracted_sweep(results, "conv")
+    for lk, row in sweep.items():
+        L.append(f"| {lk} | " + " | ".join(f"{m * 1e3:.0f} mV{'' if ok else ' FAIL'}" for m, ok in row) + " |")
+    holds = [lk for lk, row in sweep.items() if all(ok for _, ok in row)]
+    edge = f" (its worst margin {min(m for m, _ in sweep[max(holds)]) * 1e3:.1f} mV, at the target)" if holds else ""
+    L += ["", f"On the extracted layouts (drain junctions smaller than the schematic's default areas, "
+          f"so less leakage) the weakest keeper of the sweep that holds 10 % at every corner is "
+          f"L = {max(holds) if holds else 'none'} um{edge}; the binding corner there is tt_025C_0v50, not the "
+          f"cold one. The library keeper stays at {dnor8.LK} um: the schematic's cliff at "
+          f"{slow05} shows how abruptly the margin is lost once leakage wins, and the layout "
+          f"headroom covers neighbours and wiring the cell alone does not see. The shrunk keeper "
+          f"(L = {variants.WEAK_LK} um, planted fault) fails the 10 % test on its extracted layout.", ""]
 
     # overlap
     L += ["## Overlap current (discharging evaluation, stage 1 of each chain)", "",
           "Channel currents (`@m.<path>[id]` of the BSIM4 device: conduction only, no "
           "displacement current) of the keeper and the A0 pull-down. Data-to-clock skew **0**: A0 "
           "rises with the CLK edge (same ramp). Overlap = time (and keeper charge) during which "
-          "both exceed 1 % of the pull-down's peak. Pass mark: cf zero, conventional positive.", "",
+          "both exceed 1 % of the pull-down's peak. Pass mark: cf zero, conventional positive. "
+          "(In the chains, stages 2 and 3 see their data one and two stage delays after the common "
+          "clock edge; the overlap figures are stage 1's.)", "",
           "| corner | version | overlap time | keeper charge in overlap | keeper peak / pull-down peak |",
           "|---|---|---|---|---|"]
     for c in corners:

@@ -18,6 +18,10 @@ VARIANTS = {
     "conv_weak": dict(drive="inv", lk=WEAK_LK),
     "cf_weak": dict(drive="nand", lk=WEAK_LK),
 }
+# extracted keeper-length sweep between the chosen keeper and the shrunk one (margins only)
+SWEEP_LK = (1.4, 1.6, 1.8)
+VARIANTS.update({f"{v}_l{str(lk).replace('.', 'p')}": dict(drive=d, lk=lk)
+                 for v, d in (("conv", "inv"), ("cf", "nand")) for lk in SWEEP_LK})
 
 
 def name(key):

@@ -35,11 +35,21 @@ Extracted re-measurement (margin at the ramp / change with the 10x slower ramp):
 | ss_n40C_1v80 | 627.1 mV = 34.8 % (-0.1 mV) | 627.1 mV = 34.8 % (-0.1 mV) | 612.5 mV = 34.0 % (-0.2 mV) | 612.5 mV = 34.0 % (-0.2 mV) |
 | ss_100C_1v80 | 497.2 mV = 27.6 % (-0.2 mV) | 497.2 mV = 27.6 % (-0.2 mV) | 470.8 mV = 26.2 % (-0.3 mV) | 470.8 mV = 26.2 % (-0.3 mV) |
 
-The shrunk keeper (L = 2.0 um) fails the 10 % test at tt_025C_0v50 on its extracted layout; on the extracted layouts (smaller drain junctions than the schematic's defaults) the cold slow corner is no longer the binding one.
+Extracted keeper-length sweep (layouts drawn with each length, margin at the 10x slower ramp; conventional, the contention-free cell within a few mV):
+
+| L (um) | tt_025C_1v80 | tt_025C_0v50 | ss_n40C_0v50 | ss_100C_0v50 | ss_n40C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|---|
+| 1.2 | 503 mV | 74 mV | 132 mV | 118 mV | 627 mV | 497 mV |
+| 1.4 | 497 mV | 61 mV | 115 mV | 104 mV | 623 mV | 490 mV |
+| 1.6 | 492 mV | 50 mV | 102 mV | 93 mV | 619 mV | 483 mV |
+| 1.8 | 487 mV | 41 mV FAIL | 90 mV | 84 mV | 616 mV | 476 mV |
+| 2.0 | 483 mV | 34 mV FAIL | 80 mV | 77 mV | 613 mV | 471 mV |
+
+On the extracted layouts (drain junctions smaller than the schematic's default areas, so less leakage) the weakest keeper of the sweep that holds 10 % at every corner is L = 1.6 um (its worst margin 50.0 mV, at the target); the binding corner there is tt_025C_0v50, not the cold one. The library keeper stays at 1.2 um: the schematic's cliff at ss_n40C_0v50 shows how abruptly the margin is lost once leakage wins, and the layout headroom covers neighbours and wiring the cell alone does not see. The shrunk keeper (L = 2.0 um, planted fault) fails the 10 % test on its extracted layout.
 
 ## Overlap current (discharging evaluation, stage 1 of each chain)
 
-Channel currents (`@m.<path>[id]` of the BSIM4 device: conduction only, no displacement current) of the keeper and the A0 pull-down. Data-to-clock skew **0**: A0 rises with the CLK edge (same ramp). Overlap = time (and keeper charge) during which both exceed 1 % of the pull-down's peak. Pass mark: cf zero, conventional positive.
+Channel currents (`@m.<path>[id]` of the BSIM4 device: conduction only, no displacement current) of the keeper and the A0 pull-down. Data-to-clock skew **0**: A0 rises with the CLK edge (same ramp). Overlap = time (and keeper charge) during which both exceed 1 % of the pull-down's peak. Pass mark: cf zero, conventional positive. (In the chains, stages 2 and 3 see their data one and two stage delays after the common clock edge; the overlap figures are stage 1's.)
 
 | corner | version | overlap time | keeper charge in overlap | keeper peak / pull-down peak |
 |---|---|---|---|---|
@@ -83,9 +93,11 @@ Each stage's output drives A0 of three gates (next stage + two dummies; the last
 | ss_100C_1v80 | conventional | 312 ps | 358 fJ (1.52 fJ) | 0.936 fJ (0.94 fJ) |
 | ss_100C_1v80 | contention-free | 294 ps | 333 fJ (3.74 fJ) | 63.7 fJ (3.29 fJ) |
 
+At 1.8 V the contention-free chain is faster (no keeper fight) and its switching energy lower, as in the paper; its idle cycle costs more, because the NAND output (the keeper gate) swings every cycle whenever D stays high, and its clock pins add the NAND's clock gates. At 0.5 V the half period is set by the slowest corner, so idle energy there is mostly leakage, and the keepers, far below the pull-downs' strength, no longer set the delay.
+
 ## Leakage (one gate, VPWR current at op, loop state preset and checked)
 
-States: pre = CLK low, inputs low; hold = CLK high, inputs low (D kept high); eval = CLK high, A0 high (D low).
+States: pre = CLK low, inputs low; hold = CLK high, inputs low (D kept high); eval = CLK high, A0 high (D low). At ss_n40C_0v50 the currents are a few fA, at the solver's abstol (1 fA): read them as an order of magnitude.
 
 | corner | version | pre | hold | eval |
 |---|---|---|---|---|
@@ -115,6 +127,6 @@ Precharge/evaluate cycles with all inputs low, each input high alone, all low; Y
 
 ## Run time
 
-One ngspice session per corner, 6 sessions in parallel: **130 s** wall (layouts drawn and extracted included); per session: tt_025C_1v80 128.2 s, tt_025C_0v50 112.8 s, ss_n40C_0v50 95.2 s, ss_100C_0v50 119.0 s, ss_n40C_1v80 120.8 s, ss_100C_1v80 118.9 s.
+One ngspice session per corner, 6 sessions in parallel: **177 s** wall (layouts drawn and extracted included); per session: tt_025C_1v80 169.6 s, tt_025C_0v50 155.6 s, ss_n40C_0v50 135.7 s, ss_100C_0v50 159.8 s, ss_n40C_1v80 170.2 s, ss_100C_1v80 170.2 s.
 
 The other ss corner (ss_100C_0v50) is in the tables for completeness.
