@@ -110,7 +110,8 @@ def plot_bars(results, corners, out):
         ax.set_xticklabels(corners, rotation=20, fontsize=7)
         if y == "fJ":
             ax.set_yscale("log")
-    axs[0].legend(fontsize=7)
+    axs[0].set_ylim(0, 1.3)
+    axs[0].legend(fontsize=7, loc="upper center", ncol=2)
     fig.tight_layout()
     fig.savefig(out, dpi=120)
     plt.close(fig)
