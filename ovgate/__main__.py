@@ -134,6 +134,11 @@ def cmd_lib(args):
         progress(f"liberty {c} -> {out}{' (installed in lib/)' if args.install else ''}")
 
 
+def cmd_kit_compare(args):
+    from .char import kit_compare
+    progress(f"kit compare -> {kit_compare.write()}")
+
+
 def cmd_verilog(args):
     from .views import verilog
     progress(f"verilog -> {verilog.write()}")
@@ -191,6 +196,8 @@ def main(argv=None):
     s = sub.add_parser("lib", help="Liberty from the last 'sim' results into build/lib")
     s.add_argument("--install", action="store_true", help="also copy into lib/")
     s.set_defaults(fn=cmd_lib)
+    s = sub.add_parser("kit-compare", help="reports/kit_compare.md: row cells beside the kit's on one bench")
+    s.set_defaults(fn=cmd_kit_compare)
     s = sub.add_parser("verilog", help="write lib/ovgate.v from the registry")
     s.set_defaults(fn=cmd_verilog)
     s = sub.add_parser("block", help="place and route blocks/<block> with OpenROAD, merge, DRC, LVS, STA, report")
