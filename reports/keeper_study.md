@@ -127,6 +127,6 @@ Precharge/evaluate cycles with all inputs low, each input high alone, all low; Y
 
 ## Run time
 
-One ngspice session per corner, 6 sessions in parallel: **177 s** wall (layouts drawn and extracted included); per session: tt_025C_1v80 169.6 s, tt_025C_0v50 155.6 s, ss_n40C_0v50 135.7 s, ss_100C_0v50 159.8 s, ss_n40C_1v80 170.2 s, ss_100C_1v80 170.2 s.
+One ngspice session per corner, 6 sessions in parallel: **196 s** wall (layouts drawn and extracted included); per session: tt_025C_1v80 192.6 s, tt_025C_0v50 164.1 s, ss_n40C_0v50 148.0 s, ss_100C_0v50 177.7 s, ss_n40C_1v80 187.2 s, ss_100C_1v80 190.4 s.
 
 The other ss corner (ss_100C_0v50) is in the tables for completeness.
