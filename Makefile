@@ -9,7 +9,7 @@ B := build
 J ?= $(shell nproc)
 MAKEFLAGS += -j$(J) --no-print-directory
 
-.PHONY: all setup cells drc lvs xor lef block checks signoff test clean
+.PHONY: all setup cells drc lvs xor lef block study checks signoff test clean
 all: signoff
 
 setup: $(VENV)/.stamp
@@ -42,6 +42,10 @@ $(B)/stamp/lef: $(ROW_STAMPS)
 	$(OV) lef --out $(B)/lef/ovgate.lef && touch $@
 $(B)/stamp/block: $(ROW_STAMPS) lib/ovgate.lef $(wildcard lib/*.lib) $(wildcard blocks/rowcells/*)
 	$(OV) block rowcells && touch $@
+$(B)/stamp/study: $(addprefix $(B)/stamp/draw.,ovgate__dnor8_conv ovgate__dnor8_cf)
+	$(OV) study && touch $@
+study: setup
+	@$(MAKE) $(B)/stamp/study
 lef: setup
 	@$(MAKE) $(B)/stamp/lef
 block: setup
