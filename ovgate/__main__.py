@@ -139,6 +139,14 @@ def cmd_kit_compare(args):
     progress(f"kit compare -> {kit_compare.write()}")
 
 
+def cmd_datasheets(args):
+    from .char import datasheet
+    from .sim import corner
+    results = {c: corner.load(c) for c in corner.CHECK_CORNERS}
+    for p in datasheet.write_all(results, install=args.install):
+        progress(f"datasheet -> {p}")
+
+
 def cmd_verilog(args):
     from .views import verilog
     progress(f"verilog -> {verilog.write()}")
@@ -198,6 +206,9 @@ def main(argv=None):
     s.set_defaults(fn=cmd_lib)
     s = sub.add_parser("kit-compare", help="reports/kit_compare.md: row cells beside the kit's on one bench")
     s.set_defaults(fn=cmd_kit_compare)
+    s = sub.add_parser("datasheets", help="datasheets from the last 'sim' results into build/datasheets")
+    s.add_argument("--install", action="store_true", help="also write the short versions into datasheets/")
+    s.set_defaults(fn=cmd_datasheets)
     s = sub.add_parser("verilog", help="write lib/ovgate.v from the registry")
     s.set_defaults(fn=cmd_verilog)
     s = sub.add_parser("block", help="place and route blocks/<block> with OpenROAD, merge, DRC, LVS, STA, report")

@@ -1,0 +1,145 @@
+"""One datasheet per cell: build/datasheets/<cell>.md with a layout picture, and the same
+text without the picture for datasheets/<cell>.md (committed).
+
+Figures come from the corner simulations in build/sim/ (ovgate.sim.corner): delays and
+energy interpolated in the characterization tables at a fan-out-of-4 load, leakage per
+input state, and for study cells the delays measured on the vector run.
+"""
+import os
+from pathlib import Path
+
+import jinja2
+import klayout.lay as lay
+from scipy.interpolate import RegularGridInterpolator
+
+from .. import cells, paths
+from ..sim import corner as simcorner
+from ..sim.vectors import liberty_function
+from ..template import H
+from . import liberty
+from .liberty import num
+
+KIND_TEXT = {
+    "logic": "Row logic cell, characterized in lib/ovgate__tt_025C_0v50.lib and lib/ovgate__tt_025C_1v80.lib.",
+    "tie": "Tie cell: constant outputs. Liberty: area, leakage and pins only.",
+    "tap": "Well tap: ties the nwell to VPWR and the substrate to VGND. No transistors.",
+    "fill": "Filler: rails and wells only. No transistors.",
+    "decap": "Decoupling capacitor between VPWR and VGND. Liberty: area, leakage and pins only.",
+    "study": ("Study cell (footless domino, keeper study): Verilog model and vector checks, no Liberty. "
+              "Delays below are from the vector run, outputs loaded with "
+              f"{simcorner.VEC_LOAD * 1e15:g} fF."),
+}
+LYP = paths.PDK / "libs.tech/klayout/tech/sky130A.lyp"
+PIXELS = 600                 # picture height
+
+
+def picture(cell, out):
+    """PNG of the cell's GDS, the kit's layer colours, height PIXELS."""
+    gds = paths.gds(cell)
+    if not gds.exists():
+        raise FileNotFoundError(f"{cell}: {gds} missing; run 'python -m ovgate draw {cell}'")
+    v = lay.LayoutView()
+    v.load_layout(str(gds))
+    v.load_layer_props(str(LYP))
+    v.max_hier()
+    v.zoom_fit()
+    w = cells.get(cell)["draw"]().width
+    v.save_image(str(out), max(160, int(PIXELS * w / H)), PIXELS)
+    return out
+
+
+def md_table(heads, rows):
+    lines = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
+    return "\n".join(lines + ["| " + " | ".join(map(str, r)) + " |" for r in rows])
+
+
+def fo4_point(t, cin_pf, slew_index=1):
+    """Delays (ns) and energy per output transition (fJ) at load 4 x Cin, the second slew."""
+    slews, loads = t["slews"], t["loads"]
+    load = 4 * cin_pf
+
+    def at(q):
+        f = RegularGridInterpolator((slews, loads), t[q], bounds_error=False, fill_value=None)
+        return float(f([[slews[slew_index], load]])[0])
+    return dict(load=load, slew=slews[slew_index], rise=at("cell_rise"), fall=at("cell_fall"),
+                tr=at("rise_transition"), tf=at("fall_transition"),
+                energy=(at("rise_power") + at("fall_power")) / 2 * 1e3)
+
+
+def context(cell, results):
+    e = cells.get(cell)
+    lc = {c: results[c] for c in simcorner.LIBERTY_CORNERS}
+    by_v = {round(r["vdd"], 2): r for r in lc.values()}
+    w = cells.get(cell)["draw"]().width
+    ctx = dict(name=cell, kind_text=KIND_TEXT[e["kind"]], area=num(liberty.area(cell)), width=num(w),
+               height=num(H), functions=[(o, liberty_function(f).replace("|", "\\|")) for o, f in e.get("function", {}).items()],
+               delay_text="")
+    pins, delays, leakage, heads = [], [], [], []
+    tables = {v: liberty.arc_tables(r, cell) for v, r in by_v.items()} if e["kind"] == "logic" else {}
+    for p in e["inputs"]:
+        caps = {v: next(((a["rise_cap"] + a["fall_cap"]) / 2 * 1e3 for a in t if a["pin"] == p), None)
+                for v, t in tables.items()}
+        pins.append((p, "input", num(caps[0.5]) if caps else "-", num(caps[1.8]) if caps else "-"))
+    pins += [(o, "output", "-", "-") for o in e["outputs"]]
+    pins += [(s, "supply" if s in ("VPWR", "VGND") else "well", "-", "-") for s in ("VPWR", "VGND", "VPB", "VNB")]
+    if e["kind"] == "logic":
+        heads = ["corner", "arc", "load (fF)", "input slew (ns)", "delay rise (ns)", "delay fall (ns)",
+                              "transition rise (ns)", "transition fall (ns)", "energy per transition (fJ)"]
+        ctx["delay_text"] = ("Interpolated in the characterization tables at a fan-out-of-4 load (4 x the cell's "
+                             "own input capacitance) and the second slew index; energy = supply energy per "
+                             "output transition, internal plus C V^2 / 2.")
+        for v in sorted(tables):
+            r = by_v[v]
+            for t in tables[v]:
+                cin = next((a["rise_cap"] + a["fall_cap"]) / 2 for a in tables[v] if a["pin"] == t["pin"])
+                f = fo4_point(t, cin)
+                energy = f["energy"] + 0.5 * f["load"] * v * v * 1e3
+                delays.append((r["corner"], f"{t['pin']}->{t['out']}", num(f["load"] * 1e3), num(f["slew"]),
+                               num(f["rise"]), num(f["fall"]), num(f["tr"]), num(f["tf"]), num(energy)))
+    elif e["kind"] == "study":
+        heads = ["corner", "evaluate: data -> Y rise (ns)", "precharge: CLK -> Y fall (ns)"]
+        ctx["delay_text"] = "Mean over the vector steps that move the output (one input high at a time)."
+        for name, r in results.items():
+            up, down = [], []
+            for k, val in r["values"].items():
+                if k.startswith(f"vdelay/{cell}/"):
+                    step, o = int(k.split("/")[2]), k.split("/")[3]
+                    rising = r["values"][f"vec/{cell}/{step}/{o}"] > r["vdd"] / 2
+                    (up if rising else down).append(val)
+            if up and down:
+                delays.append((name, num(sum(up) / len(up) * 1e9), num(sum(down) / len(down) * 1e9)))
+    if cell in by_v[0.5]["leak_states"]:
+        for k, s in enumerate(by_v[0.5]["leak_states"][cell]):
+            val = {v: by_v[v]["values"][f"leak/{cell}/{k}"] * v * 1e12 for v in by_v}
+            leakage.append((liberty.when(s) or "(no inputs)", num(val[0.5]), num(val[1.8])))
+    simulated = e["kind"] in simcorner.VECTOR_KINDS + simcorner.LEAK_KINDS
+    ctx["source"] = "Area from the drawn cell boundary; no transistors, nothing to simulate." if not simulated else (
+        f"`python -m ovgate sim`: one ngspice session per corner on the Magic RC extraction "
+        f"`build/ext/{cell}/{cell}_rc.spice` (kit models, corners {', '.join(results)}); results in "
+        "`build/sim/<corner>/results.json`. Area from the drawn cell boundary. "
+        + ("Leakage: `.op` per input state with gmin 1e-15." if leakage else ""))
+    ctx.update(pins=md_table(["pin", "direction", "capacitance 0.5 V (fF)", "capacitance 1.8 V (fF)"], pins),
+               delays=md_table(heads, delays) if delays else "",
+               leakage=md_table(["state", "0.5 V (pW)", "1.8 V (pW)"], leakage) if leakage else "")
+    return ctx
+
+
+def render(ctx, picture_name=None):
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(liberty.TEMPLATES)),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    return env.get_template("datasheet.md.j2").render(picture=picture_name, **ctx)
+
+
+def write_all(results, install=False):
+    out = paths.stage_dir("datasheets")
+    written = []
+    for cell in cells.names():
+        ctx = context(cell, results)
+        png = picture(cell, out / f"{cell}.png")
+        (out / f"{cell}.md").write_text(render(ctx, os.path.basename(png)))
+        if install:
+            d = paths.ROOT / "datasheets"
+            d.mkdir(exist_ok=True)
+            (d / f"{cell}.md").write_text(render(ctx))
+        written.append(out / f"{cell}.md")
+    return written

@@ -1,0 +1,41 @@
+# ovgate__buf_4
+
+Row logic cell, characterized in lib/ovgate__tt_025C_0v50.lib and lib/ovgate__tt_025C_1v80.lib.
+
+Layout picture: `build/datasheets/ovgate__buf_4.png` (`python -m ovgate datasheets`).
+
+| | |
+|---|---|
+| area | 20.02 um2 (3.68 x 5.44 um) |
+| function | X = `A` |
+
+## Pins
+
+| pin | direction | capacitance 0.5 V (fF) | capacitance 1.8 V (fF) |
+|---|---|---|---|
+| A | input | 2.046 | 2.516 |
+| X | output | - | - |
+| VPWR | supply | - | - |
+| VGND | supply | - | - |
+| VPB | well | - | - |
+| VNB | well | - | - |
+
+## Key delays and energy
+
+Interpolated in the characterization tables at a fan-out-of-4 load (4 x the cell's own input capacitance) and the second slew index; energy = supply energy per output transition, internal plus C V^2 / 2.
+
+| corner | arc | load (fF) | input slew (ns) | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy per transition (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_0v50 | A->X | 8.184 | 40 | 135.4 | 138.6 | 58.42 | 46.95 | 2.532 |
+| tt_025C_1v80 | A->X | 10.06 | 0.04 | 0.1031 | 0.1184 | 0.04846 | 0.04174 | 36.77 |
+
+## Leakage
+
+| state | 0.5 V (pW) | 1.8 V (pW) |
+|---|---|---|
+| !A | 8.61 | 1224 |
+| A | 4.566 | 388.4 |
+
+## Where the figures come from
+
+`python -m ovgate sim`: one ngspice session per corner on the Magic RC extraction `build/ext/ovgate__buf_4/ovgate__buf_4_rc.spice` (kit models, corners tt_025C_0v50, tt_025C_1v80, ss_100C_0v50, ss_n40C_0v50, ss_100C_1v80, ss_n40C_1v80); results in `build/sim/<corner>/results.json`. Area from the drawn cell boundary. Leakage: `.op` per input state with gmin 1e-15.

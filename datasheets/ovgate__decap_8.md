@@ -1,0 +1,28 @@
+# ovgate__decap_8
+
+Decoupling capacitor between VPWR and VGND. Liberty: area, leakage and pins only.
+
+Layout picture: `build/datasheets/ovgate__decap_8.png` (`python -m ovgate datasheets`).
+
+| | |
+|---|---|
+| area | 20.02 um2 (3.68 x 5.44 um) |
+
+## Pins
+
+| pin | direction | capacitance 0.5 V (fF) | capacitance 1.8 V (fF) |
+|---|---|---|---|
+| VPWR | supply | - | - |
+| VGND | supply | - | - |
+| VPB | well | - | - |
+| VNB | well | - | - |
+
+## Leakage
+
+| state | 0.5 V (pW) | 1.8 V (pW) |
+|---|---|---|
+| (no inputs) | -0.0004604 | -0.003726 |
+
+## Where the figures come from
+
+`python -m ovgate sim`: one ngspice session per corner on the Magic RC extraction `build/ext/ovgate__decap_8/ovgate__decap_8_rc.spice` (kit models, corners tt_025C_0v50, tt_025C_1v80, ss_100C_0v50, ss_n40C_0v50, ss_100C_1v80, ss_n40C_1v80); results in `build/sim/<corner>/results.json`. Area from the drawn cell boundary. Leakage: `.op` per input state with gmin 1e-15.

@@ -1,0 +1,41 @@
+# ovgate__inv_2
+
+Row logic cell, characterized in lib/ovgate__tt_025C_0v50.lib and lib/ovgate__tt_025C_1v80.lib.
+
+Layout picture: `build/datasheets/ovgate__inv_2.png` (`python -m ovgate datasheets`).
+
+| | |
+|---|---|
+| area | 10.01 um2 (1.84 x 5.44 um) |
+| function | Y = `!A` |
+
+## Pins
+
+| pin | direction | capacitance 0.5 V (fF) | capacitance 1.8 V (fF) |
+|---|---|---|---|
+| A | input | 3.162 | 4.128 |
+| Y | output | - | - |
+| VPWR | supply | - | - |
+| VGND | supply | - | - |
+| VPB | well | - | - |
+| VNB | well | - | - |
+
+## Key delays and energy
+
+Interpolated in the characterization tables at a fan-out-of-4 load (4 x the cell's own input capacitance) and the second slew index; energy = supply energy per output transition, internal plus C V^2 / 2.
+
+| corner | arc | load (fF) | input slew (ns) | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy per transition (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_0v50 | A->Y | 12.65 | 40 | 109.6 | 66.88 | 127.3 | 58.53 | 2.022 |
+| tt_025C_1v80 | A->Y | 16.51 | 0.04 | 0.09126 | 0.06111 | 0.1043 | 0.06035 | 32.16 |
+
+## Leakage
+
+| state | 0.5 V (pW) | 1.8 V (pW) |
+|---|---|---|
+| !A | 0.2224 | 4.174 |
+| A | 4.249 | 611.2 |
+
+## Where the figures come from
+
+`python -m ovgate sim`: one ngspice session per corner on the Magic RC extraction `build/ext/ovgate__inv_2/ovgate__inv_2_rc.spice` (kit models, corners tt_025C_0v50, tt_025C_1v80, ss_100C_0v50, ss_n40C_0v50, ss_100C_1v80, ss_n40C_1v80); results in `build/sim/<corner>/results.json`. Area from the drawn cell boundary. Leakage: `.op` per input state with gmin 1e-15.

@@ -1,0 +1,22 @@
+# ovgate__tap_1
+
+Well tap: ties the nwell to VPWR and the substrate to VGND. No transistors.
+
+Layout picture: `build/datasheets/ovgate__tap_1.png` (`python -m ovgate datasheets`).
+
+| | |
+|---|---|
+| area | 5.005 um2 (0.92 x 5.44 um) |
+
+## Pins
+
+| pin | direction | capacitance 0.5 V (fF) | capacitance 1.8 V (fF) |
+|---|---|---|---|
+| VPWR | supply | - | - |
+| VGND | supply | - | - |
+| VPB | well | - | - |
+| VNB | well | - | - |
+
+## Where the figures come from
+
+Area from the drawn cell boundary; no transistors, nothing to simulate.

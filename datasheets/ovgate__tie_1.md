@@ -1,0 +1,32 @@
+# ovgate__tie_1
+
+Tie cell: constant outputs. Liberty: area, leakage and pins only.
+
+Layout picture: `build/datasheets/ovgate__tie_1.png` (`python -m ovgate datasheets`).
+
+| | |
+|---|---|
+| area | 10.01 um2 (1.84 x 5.44 um) |
+| function | HI = `1` |
+| function | LO = `0` |
+
+## Pins
+
+| pin | direction | capacitance 0.5 V (fF) | capacitance 1.8 V (fF) |
+|---|---|---|---|
+| HI | output | - | - |
+| LO | output | - | - |
+| VPWR | supply | - | - |
+| VGND | supply | - | - |
+| VPB | well | - | - |
+| VNB | well | - | - |
+
+## Leakage
+
+| state | 0.5 V (pW) | 1.8 V (pW) |
+|---|---|---|
+| (no inputs) | 3.903e-06 | 5.152e-05 |
+
+## Where the figures come from
+
+`python -m ovgate sim`: one ngspice session per corner on the Magic RC extraction `build/ext/ovgate__tie_1/ovgate__tie_1_rc.spice` (kit models, corners tt_025C_0v50, tt_025C_1v80, ss_100C_0v50, ss_n40C_0v50, ss_100C_1v80, ss_n40C_1v80); results in `build/sim/<corner>/results.json`. Area from the drawn cell boundary. Leakage: `.op` per input state with gmin 1e-15.
