@@ -91,14 +91,14 @@ library ("ovgate__tt_025C_0v50") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.005532;
+            capacitance : 0.005547;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.005478;
+            fall_capacitance : 0.005507;
             max_transition : 1500;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.005587;
+            rise_capacitance : 0.005586;
         }
         pin ("X") {
             direction : "output";
@@ -107,21 +107,21 @@ library ("ovgate__tt_025C_0v50") {
                 fall_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.005064, 0.001356, -0.01369, -0.06908, -0.2455", \
-                        "0.005018, 0.001336, -0.01368, -0.06908, -0.2455", \
-                        "0.004983, 0.00128, -0.01375, -0.06913, -0.2455", \
-                        "0.004857, 0.001205, -0.01382, -0.06916, -0.2455", \
-                        "0.004913, 0.001308, -0.01386, -0.06918, -0.2455");
+                    values("0.004078, 0.000398, -0.01462, -0.07002, -0.2464", \
+                        "0.004036, 0.0003609, -0.01461, -0.07001, -0.2464", \
+                        "0.004075, 0.0003874, -0.01469, -0.07007, -0.2465", \
+                        "0.003922, 0.0002476, -0.01475, -0.07009, -0.2465", \
+                        "0.00422, 0.0002879, -0.01479, -0.07011, -0.2464");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.006064, 0.009909, 0.02506, 0.0805, 0.2569", \
-                        "0.006087, 0.009838, 0.02503, 0.08047, 0.2569", \
-                        "0.005845, 0.009734, 0.02497, 0.08035, 0.2568", \
-                        "0.005614, 0.009232, 0.02419, 0.07963, 0.2561", \
-                        "0.00648, 0.009556, 0.02499, 0.08049, 0.2569");
+                    values("0.005566, 0.009411, 0.02456, 0.08, 0.2564", \
+                        "0.005587, 0.009342, 0.02453, 0.07998, 0.2564", \
+                        "0.00535, 0.009236, 0.02447, 0.07985, 0.2563", \
+                        "0.005118, 0.008731, 0.02369, 0.07913, 0.2556", \
+                        "0.005981, 0.009058, 0.02449, 0.08, 0.2564");
                 }
             }
             max_capacitance : 2.016;
@@ -206,10 +206,10 @@ library ("ovgate__tt_025C_0v50") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.002046;
+            capacitance : 0.002045;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.002027;
+            fall_capacitance : 0.002025;
             max_transition : 1500;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -222,21 +222,21 @@ library ("ovgate__tt_025C_0v50") {
                 fall_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.001384, 0.0004783, -0.003277, -0.01713, -0.06124", \
-                        "0.001393, 0.0004733, -0.003283, -0.01713, -0.06124", \
-                        "0.00138, 0.0004528, -0.003304, -0.01715, -0.06125", \
-                        "0.001341, 0.0004247, -0.003313, -0.01714, -0.06123", \
-                        "0.00137, 0.0004945, -0.003298, -0.01714, -0.06123");
+                    values("0.001141, 0.0002259, -0.003531, -0.01738, -0.06149", \
+                        "0.001161, 0.0002324, -0.003531, -0.01738, -0.06148", \
+                        "0.001114, 0.0001912, -0.003551, -0.0174, -0.0615", \
+                        "0.001096, 0.0001764, -0.003561, -0.01739, -0.06148", \
+                        "0.001156, 0.000185, -0.00355, -0.01739, -0.06148");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.00159, 0.002555, 0.006365, 0.0202, 0.06431", \
-                        "0.001601, 0.002553, 0.006358, 0.0202, 0.0643", \
-                        "0.001555, 0.002503, 0.006333, 0.02017, 0.06428", \
-                        "0.001498, 0.002433, 0.006219, 0.02006, 0.06417", \
-                        "0.001555, 0.002431, 0.006212, 0.02012, 0.06423");
+                    values("0.001415, 0.00238, 0.00619, 0.02003, 0.06413", \
+                        "0.001426, 0.002378, 0.006183, 0.02002, 0.06413", \
+                        "0.00138, 0.002328, 0.006158, 0.01999, 0.0641", \
+                        "0.001323, 0.002258, 0.006044, 0.01989, 0.064", \
+                        "0.00138, 0.002257, 0.006037, 0.01995, 0.06405");
                 }
             }
             max_capacitance : 0.504;
@@ -321,14 +321,14 @@ library ("ovgate__tt_025C_0v50") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.004676;
+            capacitance : 0.004694;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.004627;
+            fall_capacitance : 0.004661;
             max_transition : 1500;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.004725;
+            rise_capacitance : 0.004726;
         }
         pin ("X") {
             direction : "output";
@@ -337,21 +337,21 @@ library ("ovgate__tt_025C_0v50") {
                 fall_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
-                    values("0.004186, 0.001067, -0.01159, -0.0582, -0.2066", \
-                        "0.004153, 0.001051, -0.01159, -0.0582, -0.2066", \
-                        "0.004134, 0.001014, -0.01164, -0.05823, -0.2066", \
-                        "0.003988, 0.0009193, -0.0117, -0.05825, -0.2066", \
-                        "0.004204, 0.0009095, -0.0117, -0.05829, -0.2067");
+                    values("0.003215, 0.0001188, -0.01252, -0.05913, -0.2076", \
+                        "0.003202, 9.997e-05, -0.01252, -0.05913, -0.2075", \
+                        "0.003209, 0.0001108, -0.01256, -0.05915, -0.2076", \
+                        "0.003073, -1.085e-05, -0.01262, -0.05918, -0.2076", \
+                        "0.003215, 9.119e-05, -0.01262, -0.05922, -0.2076");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
-                    values("0.005068, 0.008321, 0.02102, 0.06767, 0.2161", \
-                        "0.00496, 0.008361, 0.02101, 0.06765, 0.2161", \
-                        "0.00506, 0.00816, 0.02101, 0.06758, 0.216", \
-                        "0.004893, 0.008112, 0.02078, 0.06746, 0.2159", \
-                        "0.00493, 0.00886, 0.02099, 0.06796, 0.2164");
+                    values("0.004591, 0.007843, 0.02054, 0.06719, 0.2156", \
+                        "0.004486, 0.007881, 0.02053, 0.06718, 0.2156", \
+                        "0.00458, 0.007685, 0.02053, 0.0671, 0.2155", \
+                        "0.004412, 0.007637, 0.0203, 0.06698, 0.2154", \
+                        "0.004453, 0.008383, 0.02051, 0.06748, 0.2159");
                 }
             }
             max_capacitance : 1.696;
@@ -548,10 +548,10 @@ library ("ovgate__tt_025C_0v50") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.02232;
+            capacitance : 0.02218;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.02216;
+            fall_capacitance : 0.02187;
             max_transition : 1500;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -564,21 +564,21 @@ library ("ovgate__tt_025C_0v50") {
                 fall_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("-0.0009575, -0.0047, -0.01979, -0.07523, -0.2516", \
-                        "-0.001096, -0.004772, -0.01983, -0.07525, -0.2517", \
-                        "-0.001359, -0.005026, -0.01997, -0.07531, -0.2517", \
-                        "-0.001303, -0.004998, -0.02011, -0.07541, -0.2517", \
-                        "-0.001003, -0.004905, -0.02009, -0.07553, -0.2518");
+                    values("-0.00182, -0.005563, -0.02066, -0.07609, -0.2525", \
+                        "-0.001957, -0.005635, -0.02069, -0.07611, -0.2525", \
+                        "-0.002222, -0.005889, -0.02083, -0.07617, -0.2526", \
+                        "-0.002165, -0.00586, -0.02097, -0.07627, -0.2526", \
+                        "-0.001865, -0.005768, -0.02096, -0.07639, -0.2527");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.006394, 0.01019, 0.02536, 0.08078, 0.2572", \
-                        "0.006313, 0.01017, 0.02535, 0.08079, 0.2572", \
-                        "0.006203, 0.009896, 0.02499, 0.08042, 0.2568", \
-                        "0.006366, 0.01045, 0.02526, 0.08062, 0.257", \
-                        "0.006983, 0.01058, 0.02561, 0.08086, 0.2573");
+                    values("0.006065, 0.009897, 0.02505, 0.08047, 0.2569", \
+                        "0.006064, 0.009903, 0.02507, 0.08051, 0.2569", \
+                        "0.005926, 0.009619, 0.02471, 0.08014, 0.2566", \
+                        "0.006083, 0.01017, 0.02498, 0.08033, 0.2567", \
+                        "0.0067, 0.01027, 0.02533, 0.08059, 0.257");
                 }
             }
             max_capacitance : 2.016;
@@ -663,14 +663,14 @@ library ("ovgate__tt_025C_0v50") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.003162;
+            capacitance : 0.003183;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.003126;
+            fall_capacitance : 0.003167;
             max_transition : 1500;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.003199;
+            rise_capacitance : 0.003198;
         }
         pin ("Y") {
             direction : "output";
@@ -679,21 +679,21 @@ library ("ovgate__tt_025C_0v50") {
                 fall_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("-3.901e-05, -0.0005074, -0.002395, -0.009325, -0.03138", \
-                        "-5.976e-05, -0.0005177, -0.002399, -0.009326, -0.03138", \
-                        "-9.785e-05, -0.0005516, -0.002419, -0.009335, -0.03138", \
-                        "-7.373e-05, -0.0005474, -0.002437, -0.009348, -0.03139", \
-                        "-5.582e-05, -0.0005408, -0.002435, -0.009364, -0.0314");
+                    values("-0.0001468, -0.0006152, -0.002503, -0.009432, -0.03148", \
+                        "-0.0001675, -0.0006255, -0.002507, -0.009434, -0.03149", \
+                        "-0.0002056, -0.0006594, -0.002527, -0.009443, -0.03149", \
+                        "-0.0001815, -0.0006553, -0.002545, -0.009456, -0.0315", \
+                        "-0.0001636, -0.0006486, -0.002542, -0.009471, -0.03151");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("0.0009176, 0.001392, 0.003288, 0.01022, 0.03227", \
-                        "0.0009117, 0.001392, 0.00329, 0.01022, 0.03227", \
-                        "0.0008941, 0.001359, 0.003246, 0.01017, 0.03223", \
-                        "0.0009334, 0.001414, 0.003278, 0.0102, 0.03225", \
-                        "0.0009829, 0.001446, 0.003318, 0.01023, 0.03228");
+                    values("0.0008802, 0.001358, 0.003252, 0.01018, 0.03223", \
+                        "0.0008783, 0.001359, 0.003255, 0.01019, 0.03224", \
+                        "0.0008591, 0.001323, 0.00321, 0.01014, 0.03219", \
+                        "0.0008981, 0.001379, 0.003243, 0.01016, 0.03221", \
+                        "0.0009476, 0.001401, 0.003283, 0.01019, 0.03225");
                 }
             }
             max_capacitance : 0.252;
@@ -778,10 +778,10 @@ library ("ovgate__tt_025C_0v50") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.005824;
+            capacitance : 0.005788;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.00578;
+            fall_capacitance : 0.00571;
             max_transition : 1500;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -794,21 +794,21 @@ library ("ovgate__tt_025C_0v50") {
                 fall_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("-0.000249, -0.001185, -0.004959, -0.01882, -0.06292", \
-                        "-0.0002852, -0.001202, -0.004968, -0.01882, -0.06292", \
-                        "-0.0003506, -0.001267, -0.005003, -0.01884, -0.06293", \
-                        "-0.0003369, -0.001261, -0.005037, -0.01886, -0.06295", \
-                        "-0.0002626, -0.001238, -0.005035, -0.01889, -0.06297");
+                    values("-0.0004646, -0.001401, -0.005174, -0.01903, -0.06314", \
+                        "-0.0005007, -0.001418, -0.005183, -0.01904, -0.06314", \
+                        "-0.0005662, -0.001482, -0.005219, -0.01905, -0.06315", \
+                        "-0.0005525, -0.001476, -0.005253, -0.01908, -0.06316", \
+                        "-0.0004782, -0.001453, -0.00525, -0.01911, -0.06319");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.00161, 0.002559, 0.006352, 0.02021, 0.06431", \
-                        "0.001596, 0.00256, 0.006356, 0.02022, 0.06432", \
-                        "0.001569, 0.002492, 0.006266, 0.02012, 0.06423", \
-                        "0.00161, 0.00263, 0.006333, 0.02017, 0.06427", \
-                        "0.001764, 0.002663, 0.006421, 0.02023, 0.06433");
+                    values("0.001534, 0.002492, 0.00628, 0.02014, 0.06424", \
+                        "0.001534, 0.002494, 0.006286, 0.02015, 0.06425", \
+                        "0.0015, 0.002423, 0.006195, 0.02005, 0.06416", \
+                        "0.001539, 0.002559, 0.006263, 0.0201, 0.0642", \
+                        "0.001693, 0.002587, 0.006351, 0.02017, 0.06427");
                 }
             }
             max_capacitance : 0.504;

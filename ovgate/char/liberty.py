@@ -59,6 +59,8 @@ def arc_tables(res, cell):
     v, vdd = res["values"], res["vdd"]
     slews = res["timing"]["slews"]
     loads = res["loads"][cell]
+    half = res["timing"]["half"]        # each edge's energy window
+    leak = sum(v[f"leak/{cell}/{k}"] for k in range(len(res["leak_states"][cell]))) / len(res["leak_states"][cell])
     out = []
     for a, (pin, opin, sense, _) in enumerate(res["arcs"][cell]):
         def grid(f):
@@ -70,8 +72,9 @@ def arc_tables(res, cell):
         for edge in ("rise", "fall"):
             t[f"cell_{edge}"] = grid(lambda j, cl, s: get("delay", j, edge, s) * 1e9)
             t[f"{edge}_transition"] = grid(lambda j, cl, s: get("tran", j, edge, s) * 1e9)
-            # energy drawn from VPWR during the edge less the half C V^2 the kit books as switching
-            t[f"{edge}_power"] = grid(lambda j, cl, s: (get("qsup", j, edge, s) * vdd
+            # energy drawn from VPWR during the edge, less leakage over the window and the half
+            # C V^2 the kit books as switching
+            t[f"{edge}_power"] = grid(lambda j, cl, s: ((get("qsup", j, edge, s) - leak * half) * vdd
                                                          - 0.5 * cl * vdd * vdd) * 1e12)
         mid = slews[len(slews) // 2]
         t["rise_cap"] = -v[f"qin/{cell}/{a}/0/rise/{mid}"] / vdd * 1e12

@@ -28,10 +28,10 @@ VEC_LOAD = 5e-15                 # F on every vector output: a few gate inputs
 TIMING = {
     1.8: dict(vec_step=5e-9, vec_edge=50e-12,
               slews=(0.01, 0.04, 0.15, 0.5, 1.5),           # ns, 20-80 %
-              half=20e-9, tmax=0.05e-9),
+              half=8e-9, tmax=0.05e-9),
     0.5: dict(vec_step=10e-6, vec_edge=50e-9,
               slews=(10.0, 40.0, 150.0, 500.0, 1500.0),
-              half=30e-6, tmax=0.05e-6),
+              half=12e-6, tmax=0.05e-6),
 }
 # cold ss at 0.5 V is ~30x slower than tt (inv_2 on 5 fF: 1.2 us against 40 ns; the
 # svt pfet is then deep below threshold), so its vector steps are 10x longer
@@ -39,8 +39,9 @@ SLOW_STEP = {("ss", 0.5): 10}
 LOAD_PER_UM = 0.1e-12            # F per um of output transistor width: the largest load
 LOAD_STEPS = (0.005, 0.02, 0.08, 0.3, 1.0)   # fractions of the largest load
 SLEW_FRACTION = 0.6              # a 20-80 % slew is 0.6 of the full linear ramp
+VEC_POINTS = 25                  # least time points per vector step
 SETTLE = 0.1                     # first edge at this fraction of `half`
-LEAK_OPTIONS = "option gmin=1e-15 abstol=1e-15 reltol=1e-4"
+LEAK_OPTIONS = "option gmin=1e-15 abstol=1e-18 reltol=1e-4"
 
 
 def timing(vdd, section="tt"):
@@ -193,22 +194,17 @@ def build(corner, characterize):
         return [x for spec, name, key in meas
                 for x in (spec, f'echo "RESULT k={"/".join(map(str, key))}{suffix} v=$&{name}"')]
 
-    # the vectors ride along in the first characterization transient: every transient
-    # evaluates every instance, so a separate one would cost as much again
+    # characterization needs a fine step over short windows, the vectors a coarse one over a
+    # long sequence: one transient each (every transient evaluates every instance)
     char_stop = (2 + SETTLE) * t["half"]
     ctl = [".control", "set noaskquit"]
-    for i, s in enumerate(t["slews"] if char_meas else [None]):
-        stop = max(vec_stop, char_stop) if i == 0 else char_stop
-        if s is not None:
-            # `alter` of each PWL: no `reset`, which would re-read the whole deck per slew
-            ctl += [f"alter @{n}[pwl] = [ " + " ".join(f"{x:.6g}" for pt in ramp_points(t1, t2, v, s) for x in pt)
-                    + " ]" for n, t1, t2, v in d.ramps]
-        tmax = min(t["tmax"], t["vec_step"] / 25) if char_meas else t["vec_step"] / 25
-        ctl.append(f"tran {tmax / 10:.4g} {stop:.4g} 0 {tmax:.4g}")
-        if s is not None:
-            ctl += echo(char_meas, f"/{s}")
-        if i == 0:
-            ctl += echo(vec_meas)
+    for s in t["slews"] if char_meas else []:
+        # `alter` of each PWL: no `reset`, which would re-read the whole deck per slew
+        ctl += [f"alter @{n}[pwl] = [ " + " ".join(f"{x:.6g}" for pt in ramp_points(t1, t2, v, s) for x in pt)
+                + " ]" for n, t1, t2, v in d.ramps]
+        ctl += [f"tran {t['tmax'] / 10:.4g} {char_stop:.4g} 0 {t['tmax']:.4g}"] + echo(char_meas, f"/{s}")
+    vmax = t["vec_step"] / VEC_POINTS
+    ctl += [f"tran {vmax / 10:.4g} {vec_stop:.4g} 0 {vmax:.4g}"] + echo(vec_meas)
     ctl += [LEAK_OPTIONS, "op"]
     for c, rows in leak.items():
         for k, (_, vp) in enumerate(rows):

@@ -13,7 +13,7 @@ Layout picture: `build/datasheets/ovgate__buf_16.png` (`python -m ovgate datashe
 
 | pin | direction | capacitance 0.5 V (fF) | capacitance 1.8 V (fF) |
 |---|---|---|---|
-| A | input | 5.532 | 7.455 |
+| A | input | 5.547 | 7.455 |
 | X | output | - | - |
 | VPWR | supply | - | - |
 | VGND | supply | - | - |
@@ -26,8 +26,8 @@ Interpolated in the characterization tables at a fan-out-of-4 load (4 x the cell
 
 | corner | arc | load (fF) | input slew (ns) | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_0v50 | A->X | 22.13 | 40 | 111.8 | 168.4 | 45.04 | 56.27 | 8.333 |
-| tt_025C_1v80 | A->X | 29.82 | 0.04 | 0.0975 | 0.1173 | 0.0445 | 0.04001 | 126.1 |
+| tt_025C_0v50 | A->X | 22.19 | 40 | 111.8 | 168.4 | 45.09 | 56.27 | 7.601 |
+| tt_025C_1v80 | A->X | 29.82 | 0.04 | 0.0975 | 0.1173 | 0.0445 | 0.03995 | 126 |
 
 ## Leakage
 

@@ -13,7 +13,7 @@ Layout picture: `build/datasheets/ovgate__buf_4.png` (`python -m ovgate datashee
 
 | pin | direction | capacitance 0.5 V (fF) | capacitance 1.8 V (fF) |
 |---|---|---|---|
-| A | input | 2.046 | 2.516 |
+| A | input | 2.045 | 2.516 |
 | X | output | - | - |
 | VPWR | supply | - | - |
 | VGND | supply | - | - |
@@ -26,8 +26,8 @@ Interpolated in the characterization tables at a fan-out-of-4 load (4 x the cell
 
 | corner | arc | load (fF) | input slew (ns) | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_0v50 | A->X | 8.184 | 40 | 135.4 | 138.6 | 58.42 | 46.95 | 2.532 |
-| tt_025C_1v80 | A->X | 10.06 | 0.04 | 0.1031 | 0.1184 | 0.04846 | 0.04174 | 36.77 |
+| tt_025C_0v50 | A->X | 8.179 | 40 | 135.4 | 138.6 | 58.4 | 46.94 | 2.325 |
+| tt_025C_1v80 | A->X | 10.06 | 0.04 | 0.1031 | 0.1184 | 0.04846 | 0.04169 | 36.76 |
 
 ## Leakage
 

@@ -13,7 +13,7 @@ Layout picture: `build/datasheets/ovgate__inv_16.png` (`python -m ovgate datashe
 
 | pin | direction | capacitance 0.5 V (fF) | capacitance 1.8 V (fF) |
 |---|---|---|---|
-| A | input | 22.32 | 30.07 |
+| A | input | 22.18 | 30.07 |
 | Y | output | - | - |
 | VPWR | supply | - | - |
 | VGND | supply | - | - |
@@ -26,8 +26,8 @@ Interpolated in the characterization tables at a fan-out-of-4 load (4 x the cell
 
 | corner | arc | load (fF) | input slew (ns) | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_0v50 | A->Y | 89.29 | 40 | 97.15 | 60.79 | 109.2 | 49.94 | 13.88 |
-| tt_025C_1v80 | A->Y | 120.3 | 0.04 | 0.09685 | 0.06777 | 0.1021 | 0.06239 | 227.2 |
+| tt_025C_0v50 | A->Y | 88.71 | 40 | 96.75 | 60.6 | 108.6 | 49.67 | 13.25 |
+| tt_025C_1v80 | A->Y | 120.3 | 0.04 | 0.09684 | 0.06776 | 0.1021 | 0.06239 | 227.2 |
 
 ## Leakage
 

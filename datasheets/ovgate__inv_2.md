@@ -13,7 +13,7 @@ Layout picture: `build/datasheets/ovgate__inv_2.png` (`python -m ovgate datashee
 
 | pin | direction | capacitance 0.5 V (fF) | capacitance 1.8 V (fF) |
 |---|---|---|---|
-| A | input | 3.162 | 4.128 |
+| A | input | 3.183 | 4.128 |
 | Y | output | - | - |
 | VPWR | supply | - | - |
 | VGND | supply | - | - |
@@ -26,8 +26,8 @@ Interpolated in the characterization tables at a fan-out-of-4 load (4 x the cell
 
 | corner | arc | load (fF) | input slew (ns) | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_0v50 | A->Y | 12.65 | 40 | 109.6 | 66.88 | 127.3 | 58.53 | 2.022 |
-| tt_025C_1v80 | A->Y | 16.51 | 0.04 | 0.09126 | 0.06111 | 0.1043 | 0.06035 | 32.16 |
+| tt_025C_0v50 | A->Y | 12.73 | 40 | 110.1 | 67.09 | 128 | 58.84 | 1.962 |
+| tt_025C_1v80 | A->Y | 16.51 | 0.04 | 0.09125 | 0.0611 | 0.1043 | 0.06034 | 32.15 |
 
 ## Leakage
 

@@ -13,7 +13,7 @@ Layout picture: `build/datasheets/ovgate__inv_4.png` (`python -m ovgate datashee
 
 | pin | direction | capacitance 0.5 V (fF) | capacitance 1.8 V (fF) |
 |---|---|---|---|
-| A | input | 5.824 | 7.79 |
+| A | input | 5.788 | 7.79 |
 | Y | output | - | - |
 | VPWR | supply | - | - |
 | VGND | supply | - | - |
@@ -26,8 +26,8 @@ Interpolated in the characterization tables at a fan-out-of-4 load (4 x the cell
 
 | corner | arc | load (fF) | input slew (ns) | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_0v50 | A->Y | 23.29 | 40 | 99.89 | 62.09 | 113.3 | 51.77 | 3.597 |
-| tt_025C_1v80 | A->Y | 31.16 | 0.04 | 0.08731 | 0.05811 | 0.09987 | 0.05696 | 58.78 |
+| tt_025C_0v50 | A->Y | 23.15 | 40 | 99.5 | 61.91 | 112.7 | 51.51 | 3.438 |
+| tt_025C_1v80 | A->Y | 31.16 | 0.04 | 0.08731 | 0.05811 | 0.09986 | 0.05696 | 58.77 |
 
 ## Leakage
 
