@@ -11,6 +11,7 @@ Results go to build/sim/<corner>/results.json.
 """
 import itertools
 import json
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 from .. import cells, paths
@@ -39,7 +40,7 @@ SLOW_STEP = {("ss", 0.5): 10}
 LOAD_PER_UM = 0.1e-12            # F per um of output transistor width: the largest load
 LOAD_STEPS = (0.005, 0.02, 0.08, 0.3, 1.0)   # fractions of the largest load
 SLEW_FRACTION = 0.6              # a 20-80 % slew is 0.6 of the full linear ramp
-VEC_POINTS = 25                  # least time points per vector step
+VEC_POINTS = 10                  # least time points per vector step
 SETTLE = 0.1                     # first edge at this fraction of `half`
 LEAK_OPTIONS = "option gmin=1e-15 abstol=1e-18 reltol=1e-4"
 
@@ -197,7 +198,13 @@ def build(corner, characterize):
     # characterization needs a fine step over short windows, the vectors a coarse one over a
     # long sequence: one transient each (every transient evaluates every instance)
     char_stop = (2 + SETTLE) * t["half"]
-    ctl = [".control", "set noaskquit"]
+    # keep only the vectors that are measured: `meas` on a plot of every node costs more
+    # than the transients themselves
+    used = " ".join(spec for spec, _, _ in char_meas + vec_meas) + " " + " ".join(
+        vp for rows in leak.values() for _, vp in rows)
+    probes = sorted(set(re.findall(r"\bv\(([^)]+)\)", used)))
+    sources = sorted(set(re.findall(r"\bi\(([^)]+)\)", used)) | {vp for rows in leak.values() for _, vp in rows})
+    ctl = [".control", "set noaskquit", "save " + " ".join(probes + [f"{x}#branch" for x in sources])]
     for s in t["slews"] if char_meas else []:
         # `alter` of each PWL: no `reset`, which would re-read the whole deck per slew
         ctl += [f"alter @{n}[pwl] = [ " + " ".join(f"{x:.6g}" for pt in ramp_points(t1, t2, v, s) for x in pt)
