@@ -88,3 +88,17 @@ def test_arc_resimulates_within_10_percent(name):
     victim = cells.names(("logic",))[0]
     damaged = spotcheck.compare(spotcheck.table_points(halve_cell_rise(text, victim)), measured)
     assert len(damaged) == 1 and damaged[0].startswith(f"{victim}: cell_rise"), damaged
+
+
+def test_datasheets_committed_equal_regenerated(results):
+    """Every cell has a datasheet; the committed text is what the simulation gives now,
+    and the build version carries a layout picture."""
+    from ovgate.char import datasheet
+    for p in datasheet.write_all(results):
+        cell = p.stem
+        committed = paths.ROOT / "datasheets" / f"{cell}.md"
+        assert committed.exists(), f"{committed} missing: run 'python -m ovgate datasheets --install'"
+        assert committed.read_text() == datasheet.render(datasheet.context(cell, results)), cell
+        png = p.with_suffix(".png")
+        assert png.stat().st_size > 1000 and f"]({png.name})" in p.read_text(), cell
+    assert sorted(p.stem for p in (paths.ROOT / "datasheets").glob("*.md")) == cells.names()

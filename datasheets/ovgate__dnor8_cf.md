@@ -34,10 +34,10 @@ Mean over the vector steps that move the output (one input high at a time).
 
 | corner | evaluate: data -> Y rise (ns) | precharge: CLK -> Y fall (ns) |
 |---|---|---|
-| tt_025C_0v50 | 122.2 | 246.6 |
+| tt_025C_0v50 | 122.2 | 246.1 |
 | tt_025C_1v80 | 0.08986 | 0.1799 |
-| ss_100C_0v50 | 65.78 | 90.4 |
-| ss_n40C_0v50 | 8508 | 2.487e+04 |
+| ss_100C_0v50 | 65.78 | 90.41 |
+| ss_n40C_0v50 | 8543 | 2.537e+04 |
 | ss_100C_1v80 | 0.1053 | 0.2143 |
 | ss_n40C_1v80 | 0.1039 | 0.2186 |
 

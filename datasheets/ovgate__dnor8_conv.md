@@ -34,10 +34,10 @@ Mean over the vector steps that move the output (one input high at a time).
 
 | corner | evaluate: data -> Y rise (ns) | precharge: CLK -> Y fall (ns) |
 |---|---|---|
-| tt_025C_0v50 | 121.3 | 245.7 |
+| tt_025C_0v50 | 121.3 | 245.2 |
 | tt_025C_1v80 | 0.08866 | 0.1807 |
-| ss_100C_0v50 | 65.22 | 90.13 |
-| ss_n40C_0v50 | 8446 | 2.461e+04 |
+| ss_100C_0v50 | 65.22 | 90.14 |
+| ss_n40C_0v50 | 8469 | 2.507e+04 |
 | ss_100C_1v80 | 0.1041 | 0.2162 |
 | ss_n40C_1v80 | 0.1027 | 0.2201 |
 
