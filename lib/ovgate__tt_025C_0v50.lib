@@ -91,10 +91,10 @@ library ("ovgate__tt_025C_0v50") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.005547;
+            capacitance : 0.005546;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.005507;
+            fall_capacitance : 0.005506;
             max_transition : 1500;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -107,10 +107,10 @@ library ("ovgate__tt_025C_0v50") {
                 fall_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.004078, 0.000398, -0.01462, -0.07002, -0.2464", \
+                    values("0.004082, 0.0003976, -0.01462, -0.07002, -0.2464", \
                         "0.004036, 0.0003609, -0.01461, -0.07001, -0.2464", \
-                        "0.004075, 0.0003874, -0.01469, -0.07007, -0.2465", \
-                        "0.003922, 0.0002476, -0.01475, -0.07009, -0.2465", \
+                        "0.004082, 0.0003883, -0.01469, -0.07006, -0.2465", \
+                        "0.003927, 0.000247, -0.01475, -0.07009, -0.2465", \
                         "0.00422, 0.0002879, -0.01479, -0.07011, -0.2464");
                 }
                 related_pin : "A";
@@ -118,7 +118,7 @@ library ("ovgate__tt_025C_0v50") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
                     values("0.005566, 0.009411, 0.02456, 0.08, 0.2564", \
-                        "0.005587, 0.009342, 0.02453, 0.07998, 0.2564", \
+                        "0.005586, 0.009344, 0.02453, 0.07998, 0.2564", \
                         "0.00535, 0.009236, 0.02447, 0.07985, 0.2563", \
                         "0.005118, 0.008731, 0.02369, 0.07913, 0.2556", \
                         "0.005981, 0.009058, 0.02449, 0.08, 0.2564");
@@ -175,16 +175,16 @@ library ("ovgate__tt_025C_0v50") {
 
     cell ("ovgate__buf_4") {
         leakage_power () {
-            value : 0.00861;
+            value : 0.008611;
             when : "!A";
         }
         leakage_power () {
-            value : 0.004566;
+            value : 0.004567;
             when : "A";
         }
         area : 20.02;
         cell_footprint : "ovgate__buf";
-        cell_leakage_power : 0.006588;
+        cell_leakage_power : 0.006589;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -222,10 +222,10 @@ library ("ovgate__tt_025C_0v50") {
                 fall_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00252, 0.01008, 0.04032, 0.1512, 0.504");
-                    values("0.001141, 0.0002259, -0.003531, -0.01738, -0.06149", \
-                        "0.001161, 0.0002324, -0.003531, -0.01738, -0.06148", \
-                        "0.001114, 0.0001912, -0.003551, -0.0174, -0.0615", \
-                        "0.001096, 0.0001764, -0.003561, -0.01739, -0.06148", \
+                    values("0.001142, 0.0002262, -0.00353, -0.01738, -0.06149", \
+                        "0.001161, 0.0002323, -0.003531, -0.01738, -0.06148", \
+                        "0.001113, 0.0001911, -0.003551, -0.0174, -0.0615", \
+                        "0.001096, 0.0001763, -0.003561, -0.01739, -0.06148", \
                         "0.001156, 0.000185, -0.00355, -0.01739, -0.06148");
                 }
                 related_pin : "A";
@@ -337,18 +337,18 @@ library ("ovgate__tt_025C_0v50") {
                 fall_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
-                    values("0.003215, 0.0001188, -0.01252, -0.05913, -0.2076", \
+                    values("0.00322, 0.0001207, -0.01252, -0.05913, -0.2076", \
                         "0.003202, 9.997e-05, -0.01252, -0.05913, -0.2075", \
-                        "0.003209, 0.0001108, -0.01256, -0.05915, -0.2076", \
-                        "0.003073, -1.085e-05, -0.01262, -0.05918, -0.2076", \
-                        "0.003215, 9.119e-05, -0.01262, -0.05922, -0.2076");
+                        "0.003211, 0.0001119, -0.01256, -0.05915, -0.2076", \
+                        "0.003073, -1.08e-05, -0.01262, -0.05918, -0.2076", \
+                        "0.003215, 9.12e-05, -0.01262, -0.05922, -0.2076");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
                     values("0.004591, 0.007843, 0.02054, 0.06719, 0.2156", \
-                        "0.004486, 0.007881, 0.02053, 0.06718, 0.2156", \
+                        "0.004489, 0.007879, 0.02053, 0.06718, 0.2156", \
                         "0.00458, 0.007685, 0.02053, 0.0671, 0.2155", \
                         "0.004412, 0.007637, 0.0203, 0.06698, 0.2154", \
                         "0.004453, 0.008383, 0.02051, 0.06748, 0.2159");
@@ -406,7 +406,7 @@ library ("ovgate__tt_025C_0v50") {
     cell ("ovgate__decap_8") {
         area : 20.02;
         cell_footprint : "ovgate__decap";
-        cell_leakage_power : -4.604e-07;
+        cell_leakage_power : 3.171e-07;
         dont_use : true;
         is_physical_only : true;
         pg_pin ("VGND") {
@@ -565,7 +565,7 @@ library ("ovgate__tt_025C_0v50") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
                     values("-0.00182, -0.005563, -0.02066, -0.07609, -0.2525", \
-                        "-0.001957, -0.005635, -0.02069, -0.07611, -0.2525", \
+                        "-0.001956, -0.005636, -0.02069, -0.07611, -0.2525", \
                         "-0.002222, -0.005889, -0.02083, -0.07617, -0.2526", \
                         "-0.002165, -0.00586, -0.02097, -0.07627, -0.2526", \
                         "-0.001865, -0.005768, -0.02096, -0.07639, -0.2527");
@@ -574,9 +574,9 @@ library ("ovgate__tt_025C_0v50") {
                 rise_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.006065, 0.009897, 0.02505, 0.08047, 0.2569", \
+                    values("0.006067, 0.009898, 0.02505, 0.08047, 0.2569", \
                         "0.006064, 0.009903, 0.02507, 0.08051, 0.2569", \
-                        "0.005926, 0.009619, 0.02471, 0.08014, 0.2566", \
+                        "0.005929, 0.00962, 0.02471, 0.08014, 0.2566", \
                         "0.006083, 0.01017, 0.02498, 0.08033, 0.2567", \
                         "0.0067, 0.01027, 0.02533, 0.08059, 0.257");
                 }
@@ -666,7 +666,7 @@ library ("ovgate__tt_025C_0v50") {
             capacitance : 0.003183;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.003167;
+            fall_capacitance : 0.003168;
             max_transition : 1500;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -689,7 +689,7 @@ library ("ovgate__tt_025C_0v50") {
                 rise_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00126, 0.00504, 0.02016, 0.0756, 0.252");
-                    values("0.0008802, 0.001358, 0.003252, 0.01018, 0.03223", \
+                    values("0.0008801, 0.001358, 0.003252, 0.01018, 0.03223", \
                         "0.0008783, 0.001359, 0.003255, 0.01019, 0.03224", \
                         "0.0008591, 0.001323, 0.00321, 0.01014, 0.03219", \
                         "0.0008981, 0.001379, 0.003243, 0.01016, 0.03221", \
@@ -781,7 +781,7 @@ library ("ovgate__tt_025C_0v50") {
             capacitance : 0.005788;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.00571;
+            fall_capacitance : 0.005709;
             max_transition : 1500;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -890,7 +890,7 @@ library ("ovgate__tt_025C_0v50") {
     cell ("ovgate__tie_1") {
         area : 10.01;
         cell_footprint : "ovgate__tie";
-        cell_leakage_power : 3.903e-09;
+        cell_leakage_power : 9.758e-10;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";

@@ -55,7 +55,7 @@ def extract_kit(kcell):
     ly.create_cell(kcell).copy_tree(src.cell(kcell))
     gds = out / f"{kcell}.gds"
     ly.write(str(gds))
-    return extract(kcell, gds=gds, outdir=out)[1]
+    return netlist.canonical(extract(kcell, gds=gds, outdir=out)[1])
 
 
 def bench(corner, pairs):

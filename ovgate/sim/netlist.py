@@ -1,5 +1,6 @@
 """The extracted RC netlists that every bench simulates, and how to instantiate them."""
 import re
+import threading
 
 from .. import paths
 from ..tools import FlowError
@@ -11,7 +12,42 @@ def rc_netlist(cell):
     p = paths.BUILD / "ext" / cell / f"{cell}_rc.spice"
     if not p.exists():
         raise FlowError(f"{cell}: no RC extraction {p}; run 'python -m ovgate extract {cell}'")
-    return p
+    return canonical(p)
+
+
+def canonical(spice):
+    """A copy of an extracted netlist with its elements in a fixed order, renamed in that order.
+
+    Magic writes the coupling capacitors in a different order from run to run; the element
+    order sets ngspice's matrix order, and with it the last digits of small energies. Sorted,
+    the same layout always gives the same Liberty text.
+    """
+    lines = re.sub(r"\n\+", " ", spice.read_text()).splitlines()
+    head, body, tail = [], [], []
+    for line in lines:
+        f = line.split()
+        if f and f[0][0].upper() in "XRC" and head and not tail:
+            body.append(f)
+        elif body or (f and f[0].lower() == ".ends"):
+            tail.append(line)
+        else:
+            head.append(line)
+    for f in body:
+        if f[0][0].upper() in "RC":         # two-terminal and symmetric: node order is noise
+            f[1:3] = sorted(f[1:3])
+    body.sort(key=lambda f: (f[0][0].upper(), f[1:]))
+    count = {}
+    for f in body:
+        k = f[0][0].upper()
+        f[0] = f"{k}{count.setdefault(k, 0)}"
+        count[k] += 1
+    out = paths.stage_dir("sim", "netlists") / spice.name
+    text = "\n".join(head + [" ".join(f) for f in body] + tail) + "\n"
+    if not out.exists() or out.read_text() != text:
+        tmp = out.with_suffix(f".{threading.get_ident()}.tmp")
+        tmp.write_text(text)
+        tmp.replace(out)
+    return out
 
 
 def ports(spice, subckt):

@@ -13,7 +13,7 @@ Layout picture: `build/datasheets/ovgate__buf_16.png` (`python -m ovgate datashe
 
 | pin | direction | capacitance 0.5 V (fF) | capacitance 1.8 V (fF) |
 |---|---|---|---|
-| A | input | 5.547 | 7.455 |
+| A | input | 5.546 | 7.455 |
 | X | output | - | - |
 | VPWR | supply | - | - |
 | VGND | supply | - | - |

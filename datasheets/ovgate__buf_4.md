@@ -33,8 +33,8 @@ Interpolated in the characterization tables at a fan-out-of-4 load (4 x the cell
 
 | state | 0.5 V (pW) | 1.8 V (pW) |
 |---|---|---|
-| !A | 8.61 | 1224 |
-| A | 4.566 | 388.4 |
+| !A | 8.611 | 1224 |
+| A | 4.567 | 388.5 |
 
 ## Where the figures come from
 

@@ -26,7 +26,7 @@ Interpolated in the characterization tables at a fan-out-of-4 load (4 x the cell
 
 | corner | arc | load (fF) | input slew (ns) | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_0v50 | A->X | 18.77 | 40 | 148.9 | 159.6 | 49.52 | 58.36 | 6.25 |
+| tt_025C_0v50 | A->X | 18.77 | 40 | 148.9 | 159.6 | 49.52 | 58.36 | 6.251 |
 | tt_025C_1v80 | A->X | 25.1 | 0.04 | 0.1164 | 0.1218 | 0.04695 | 0.0463 | 104.6 |
 
 ## Leakage

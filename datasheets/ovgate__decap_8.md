@@ -21,7 +21,7 @@ Layout picture: `build/datasheets/ovgate__decap_8.png` (`python -m ovgate datash
 
 | state | 0.5 V (pW) | 1.8 V (pW) |
 |---|---|---|
-| (no inputs) | -0.0004604 | -0.003726 |
+| (no inputs) | 0.0003171 | 0.007472 |
 
 ## Where the figures come from
 

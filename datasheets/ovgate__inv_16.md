@@ -26,14 +26,14 @@ Interpolated in the characterization tables at a fan-out-of-4 load (4 x the cell
 
 | corner | arc | load (fF) | input slew (ns) | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_0v50 | A->Y | 88.71 | 40 | 96.75 | 60.6 | 108.6 | 49.67 | 13.25 |
+| tt_025C_0v50 | A->Y | 88.7 | 40 | 96.74 | 60.6 | 108.6 | 49.67 | 13.24 |
 | tt_025C_1v80 | A->Y | 120.3 | 0.04 | 0.09684 | 0.06776 | 0.1021 | 0.06239 | 227.2 |
 
 ## Leakage
 
 | state | 0.5 V (pW) | 1.8 V (pW) |
 |---|---|---|
-| !A | 1.778 | 33.4 |
+| !A | 1.778 | 33.41 |
 | A | 33.99 | 4890 |
 
 ## Where the figures come from

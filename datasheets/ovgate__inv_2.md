@@ -26,7 +26,7 @@ Interpolated in the characterization tables at a fan-out-of-4 load (4 x the cell
 
 | corner | arc | load (fF) | input slew (ns) | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_0v50 | A->Y | 12.73 | 40 | 110.1 | 67.09 | 128 | 58.84 | 1.962 |
+| tt_025C_0v50 | A->Y | 12.73 | 40 | 110.1 | 67.1 | 128 | 58.84 | 1.962 |
 | tt_025C_1v80 | A->Y | 16.51 | 0.04 | 0.09125 | 0.0611 | 0.1043 | 0.06034 | 32.15 |
 
 ## Leakage

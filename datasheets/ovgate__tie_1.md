@@ -25,7 +25,7 @@ Layout picture: `build/datasheets/ovgate__tie_1.png` (`python -m ovgate datashee
 
 | state | 0.5 V (pW) | 1.8 V (pW) |
 |---|---|---|
-| (no inputs) | 3.903e-06 | 5.308e-05 |
+| (no inputs) | 9.758e-07 | 2.03e-05 |
 
 ## Where the figures come from
 
