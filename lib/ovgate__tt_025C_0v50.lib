@@ -107,9 +107,9 @@ library ("ovgate__tt_025C_0v50") {
                 fall_power ("power_outputs_1") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
-                    values("0.004082, 0.0003976, -0.01462, -0.07002, -0.2464", \
+                    values("0.004082, 0.0003977, -0.01462, -0.07002, -0.2464", \
                         "0.004036, 0.0003609, -0.01461, -0.07001, -0.2464", \
-                        "0.004082, 0.0003883, -0.01469, -0.07006, -0.2465", \
+                        "0.004082, 0.0003884, -0.01469, -0.07006, -0.2465", \
                         "0.003927, 0.000247, -0.01475, -0.07009, -0.2465", \
                         "0.00422, 0.0002879, -0.01479, -0.07011, -0.2464");
                 }
@@ -175,7 +175,7 @@ library ("ovgate__tt_025C_0v50") {
 
     cell ("ovgate__buf_4") {
         leakage_power () {
-            value : 0.008611;
+            value : 0.00861;
             when : "!A";
         }
         leakage_power () {
@@ -184,7 +184,7 @@ library ("ovgate__tt_025C_0v50") {
         }
         area : 20.02;
         cell_footprint : "ovgate__buf";
-        cell_leakage_power : 0.006589;
+        cell_leakage_power : 0.006588;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -294,7 +294,7 @@ library ("ovgate__tt_025C_0v50") {
             when : "!A";
         }
         leakage_power () {
-            value : 0.009456;
+            value : 0.009454;
             when : "A";
         }
         area : 37.54;
@@ -338,10 +338,10 @@ library ("ovgate__tt_025C_0v50") {
                     index_1("10, 40, 150, 500, 1500");
                     index_2("0.00848, 0.03392, 0.1357, 0.5088, 1.696");
                     values("0.00322, 0.0001207, -0.01252, -0.05913, -0.2076", \
-                        "0.003202, 9.997e-05, -0.01252, -0.05913, -0.2075", \
+                        "0.003202, 9.999e-05, -0.01252, -0.05913, -0.2075", \
                         "0.003211, 0.0001119, -0.01256, -0.05915, -0.2076", \
-                        "0.003073, -1.08e-05, -0.01262, -0.05918, -0.2076", \
-                        "0.003215, 9.12e-05, -0.01262, -0.05922, -0.2076");
+                        "0.003073, -1.078e-05, -0.01262, -0.05918, -0.2076", \
+                        "0.003215, 9.122e-05, -0.01262, -0.05922, -0.2076");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
@@ -406,7 +406,7 @@ library ("ovgate__tt_025C_0v50") {
     cell ("ovgate__decap_8") {
         area : 20.02;
         cell_footprint : "ovgate__decap";
-        cell_leakage_power : 3.171e-07;
+        cell_leakage_power : 3.15e-07;
         dont_use : true;
         is_physical_only : true;
         pg_pin ("VGND") {
@@ -517,7 +517,7 @@ library ("ovgate__tt_025C_0v50") {
 
     cell ("ovgate__inv_16") {
         leakage_power () {
-            value : 0.001778;
+            value : 0.001777;
             when : "!A";
         }
         leakage_power () {
@@ -566,7 +566,7 @@ library ("ovgate__tt_025C_0v50") {
                     index_2("0.01008, 0.04032, 0.1613, 0.6048, 2.016");
                     values("-0.00182, -0.005563, -0.02066, -0.07609, -0.2525", \
                         "-0.001956, -0.005636, -0.02069, -0.07611, -0.2525", \
-                        "-0.002222, -0.005889, -0.02083, -0.07617, -0.2526", \
+                        "-0.002221, -0.005889, -0.02083, -0.07617, -0.2526", \
                         "-0.002165, -0.00586, -0.02097, -0.07627, -0.2526", \
                         "-0.001865, -0.005768, -0.02096, -0.07639, -0.2527");
                 }
@@ -632,7 +632,7 @@ library ("ovgate__tt_025C_0v50") {
 
     cell ("ovgate__inv_2") {
         leakage_power () {
-            value : 0.0002224;
+            value : 0.0002221;
             when : "!A";
         }
         leakage_power () {
@@ -641,7 +641,7 @@ library ("ovgate__tt_025C_0v50") {
         }
         area : 10.01;
         cell_footprint : "ovgate__inv";
-        cell_leakage_power : 0.002236;
+        cell_leakage_power : 0.002235;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -747,7 +747,7 @@ library ("ovgate__tt_025C_0v50") {
 
     cell ("ovgate__inv_4") {
         leakage_power () {
-            value : 0.0004442;
+            value : 0.0004437;
             when : "!A";
         }
         leakage_power () {
@@ -756,7 +756,7 @@ library ("ovgate__tt_025C_0v50") {
         }
         area : 12.51;
         cell_footprint : "ovgate__inv";
-        cell_leakage_power : 0.004471;
+        cell_leakage_power : 0.00447;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -797,7 +797,7 @@ library ("ovgate__tt_025C_0v50") {
                     values("-0.0004646, -0.001401, -0.005174, -0.01903, -0.06314", \
                         "-0.0005007, -0.001418, -0.005183, -0.01904, -0.06314", \
                         "-0.0005662, -0.001482, -0.005219, -0.01905, -0.06315", \
-                        "-0.0005525, -0.001476, -0.005253, -0.01908, -0.06316", \
+                        "-0.0005524, -0.001476, -0.005253, -0.01908, -0.06316", \
                         "-0.0004782, -0.001453, -0.00525, -0.01911, -0.06319");
                 }
                 related_pin : "A";
@@ -890,7 +890,7 @@ library ("ovgate__tt_025C_0v50") {
     cell ("ovgate__tie_1") {
         area : 10.01;
         cell_footprint : "ovgate__tie";
-        cell_leakage_power : 9.758e-10;
+        cell_leakage_power : -2.168e-09;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";

@@ -179,7 +179,7 @@ library ("ovgate__tt_025C_1v80") {
             when : "!A";
         }
         leakage_power () {
-            value : 0.3885;
+            value : 0.3884;
             when : "A";
         }
         area : 20.02;
@@ -406,7 +406,7 @@ library ("ovgate__tt_025C_1v80") {
     cell ("ovgate__decap_8") {
         area : 20.02;
         cell_footprint : "ovgate__decap";
-        cell_leakage_power : 7.472e-06;
+        cell_leakage_power : 7.444e-06;
         dont_use : true;
         is_physical_only : true;
         pg_pin ("VGND") {
@@ -517,7 +517,7 @@ library ("ovgate__tt_025C_1v80") {
 
     cell ("ovgate__inv_16") {
         leakage_power () {
-            value : 0.03341;
+            value : 0.03337;
             when : "!A";
         }
         leakage_power () {
@@ -526,7 +526,7 @@ library ("ovgate__tt_025C_1v80") {
         }
         area : 27.53;
         cell_footprint : "ovgate__inv";
-        cell_leakage_power : 2.462;
+        cell_leakage_power : 2.461;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -632,7 +632,7 @@ library ("ovgate__tt_025C_1v80") {
 
     cell ("ovgate__inv_2") {
         leakage_power () {
-            value : 0.004174;
+            value : 0.004171;
             when : "!A";
         }
         leakage_power () {
@@ -747,7 +747,7 @@ library ("ovgate__tt_025C_1v80") {
 
     cell ("ovgate__inv_4") {
         leakage_power () {
-            value : 0.008346;
+            value : 0.008339;
             when : "!A";
         }
         leakage_power () {
@@ -890,7 +890,7 @@ library ("ovgate__tt_025C_1v80") {
     cell ("ovgate__tie_1") {
         area : 10.01;
         cell_footprint : "ovgate__tie";
-        cell_leakage_power : 2.03e-08;
+        cell_leakage_power : -2.654e-08;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";

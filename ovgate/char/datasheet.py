@@ -117,7 +117,7 @@ def context(cell, results):
         f"`python -m ovgate sim`: one ngspice session per corner on the Magic RC extraction "
         f"`build/ext/{cell}/{cell}_rc.spice` (kit models, corners {', '.join(results)}); results in "
         "`build/sim/<corner>/results.json`. Area from the drawn cell boundary. "
-        + ("Leakage: `.op` per input state with gmin 1e-15." if leakage else ""))
+        + ("Leakage: `.op` per input state with gmin 1e-18." if leakage else ""))
     ctx.update(pins=md_table(["pin", "direction", "capacitance 0.5 V (fF)", "capacitance 1.8 V (fF)"], pins),
                delays=md_table(heads, delays) if delays else "",
                leakage=md_table(["state", "0.5 V (pW)", "1.8 V (pW)"], leakage) if leakage else "")

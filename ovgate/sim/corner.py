@@ -42,7 +42,7 @@ LOAD_STEPS = (0.005, 0.02, 0.08, 0.3, 1.0)   # fractions of the largest load
 SLEW_FRACTION = 0.6              # a 20-80 % slew is 0.6 of the full linear ramp
 VEC_POINTS = 10                  # least time points per vector step
 SETTLE = 0.1                     # first edge at this fraction of `half`
-LEAK_OPTIONS = "option gmin=1e-15 abstol=1e-18 reltol=1e-4"
+LEAK_OPTIONS = "option gmin=1e-18 abstol=1e-18 reltol=1e-4"   # below every leakage read
 
 
 def timing(vdd, section="tt"):

@@ -21,8 +21,8 @@ Layout picture: `build/datasheets/ovgate__decap_8.png` (`python -m ovgate datash
 
 | state | 0.5 V (pW) | 1.8 V (pW) |
 |---|---|---|
-| (no inputs) | 0.0003171 | 0.007472 |
+| (no inputs) | 0.000315 | 0.007444 |
 
 ## Where the figures come from
 
-`python -m ovgate sim`: one ngspice session per corner on the Magic RC extraction `build/ext/ovgate__decap_8/ovgate__decap_8_rc.spice` (kit models, corners tt_025C_0v50, tt_025C_1v80, ss_100C_0v50, ss_n40C_0v50, ss_100C_1v80, ss_n40C_1v80); results in `build/sim/<corner>/results.json`. Area from the drawn cell boundary. Leakage: `.op` per input state with gmin 1e-15.
+`python -m ovgate sim`: one ngspice session per corner on the Magic RC extraction `build/ext/ovgate__decap_8/ovgate__decap_8_rc.spice` (kit models, corners tt_025C_0v50, tt_025C_1v80, ss_100C_0v50, ss_n40C_0v50, ss_100C_1v80, ss_n40C_1v80); results in `build/sim/<corner>/results.json`. Area from the drawn cell boundary. Leakage: `.op` per input state with gmin 1e-18.

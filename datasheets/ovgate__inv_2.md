@@ -33,9 +33,9 @@ Interpolated in the characterization tables at a fan-out-of-4 load (4 x the cell
 
 | state | 0.5 V (pW) | 1.8 V (pW) |
 |---|---|---|
-| !A | 0.2224 | 4.174 |
+| !A | 0.2221 | 4.171 |
 | A | 4.249 | 611.2 |
 
 ## Where the figures come from
 
-`python -m ovgate sim`: one ngspice session per corner on the Magic RC extraction `build/ext/ovgate__inv_2/ovgate__inv_2_rc.spice` (kit models, corners tt_025C_0v50, tt_025C_1v80, ss_100C_0v50, ss_n40C_0v50, ss_100C_1v80, ss_n40C_1v80); results in `build/sim/<corner>/results.json`. Area from the drawn cell boundary. Leakage: `.op` per input state with gmin 1e-15.
+`python -m ovgate sim`: one ngspice session per corner on the Magic RC extraction `build/ext/ovgate__inv_2/ovgate__inv_2_rc.spice` (kit models, corners tt_025C_0v50, tt_025C_1v80, ss_100C_0v50, ss_n40C_0v50, ss_100C_1v80, ss_n40C_1v80); results in `build/sim/<corner>/results.json`. Area from the drawn cell boundary. Leakage: `.op` per input state with gmin 1e-18.

@@ -25,8 +25,8 @@ Layout picture: `build/datasheets/ovgate__tie_1.png` (`python -m ovgate datashee
 
 | state | 0.5 V (pW) | 1.8 V (pW) |
 |---|---|---|
-| (no inputs) | 9.758e-07 | 2.03e-05 |
+| (no inputs) | -2.168e-06 | -2.654e-05 |
 
 ## Where the figures come from
 
-`python -m ovgate sim`: one ngspice session per corner on the Magic RC extraction `build/ext/ovgate__tie_1/ovgate__tie_1_rc.spice` (kit models, corners tt_025C_0v50, tt_025C_1v80, ss_100C_0v50, ss_n40C_0v50, ss_100C_1v80, ss_n40C_1v80); results in `build/sim/<corner>/results.json`. Area from the drawn cell boundary. Leakage: `.op` per input state with gmin 1e-15.
+`python -m ovgate sim`: one ngspice session per corner on the Magic RC extraction `build/ext/ovgate__tie_1/ovgate__tie_1_rc.spice` (kit models, corners tt_025C_0v50, tt_025C_1v80, ss_100C_0v50, ss_n40C_0v50, ss_100C_1v80, ss_n40C_1v80); results in `build/sim/<corner>/results.json`. Area from the drawn cell boundary. Leakage: `.op` per input state with gmin 1e-18.

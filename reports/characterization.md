@@ -18,7 +18,8 @@ RC extraction (`build/ext/<cell>/<cell>_rc.spice`), one ngspice session each, co
 - characterization instances (tt corners, logic cells): one per arc and load (5 loads, scaled by
   the output transistor width: 0.1 pF per um at the largest), five transients, one per input
   slew, the PWLs changed with `alter` (no `reset`);
-- leakage instances: one per cell and input state, `.op` with gmin 1e-15, abstol 1e-18.
+- leakage instances: one per cell and input state, `.op` with gmin 1e-18, abstol 1e-18
+  (our leakages moved < 0.2 % from gmin 1e-15; the kit cells' 0.5 V leakage, tens of fA, 4-13 %).
 
 Indices: 1.8 V slews 0.01-1.5 ns; 0.5 V slews 10-1500 ns (the cells are ~1000x slower there).
 Slews are 20-80 %, delays at 50 %, as the kit's Liberty. Internal energy per transition =
@@ -63,7 +64,10 @@ cost more than the transients (only the measured vectors are now saved: same Lib
 
 ## Checks of the Liberty
 
-- regenerated equals committed (the test reruns every corner); two reruns gave identical text.
+- regenerated equals committed (the test reruns every corner); two reruns gave identical text,
+  and so did two independent extractions once the netlists are simulated in a canonical
+  order (`sim/netlist.py`: Magic writes the coupling capacitors in a varying order, which moved
+  the 4th digit of small internal energies at 0.5 V).
 - OpenSTA 3.1 reads both files with no warning; `report_lib_cell` for every cell and
   `report_checks` through a chain of all logic cells.
 - one arc per cell re-simulated at its middle table point in a bench of its own: worst
@@ -71,9 +75,9 @@ cost more than the transients (only the measured vectors are now saved: same Lib
 
 ## Known limits
 
-- The decap's and the tie's leakage are at the model's resolution (decap_8: -2 fA, sign as
-  measured; tie_1: 0.03 fA); they are printed as measured. Tap and fill cells have no
-  transistors and are given 0.
+- The tie's leakage is at the solver's resolution (|I| ~ 0.01-0.02 fA, sign varying with gmin:
+  -2e-9 / -3e-8 nW printed as measured); decap_8 leaks 0.6 fA (0.5 V) and 4 fA (1.8 V).
+  Tap and fill cells have no transistors and are given 0.
 - Input capacitance is measured at the middle slew and smallest load (charge into the pin over
   the edge, Miller included), one value for all loads.
 - Multi-input logic cells would get one arc per input with the first sensitizing side state;
