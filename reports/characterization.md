@@ -19,7 +19,7 @@ RC extraction (`build/ext/<cell>/<cell>_rc.spice`), one ngspice session each, co
   the output transistor width: 0.1 pF per um at the largest), five transients, one per input
   slew, the PWLs changed with `alter` (no `reset`);
 - leakage instances: one per cell and input state, `.op` with gmin 1e-18, abstol 1e-18
-  (our leakages moved < 0.2 % from gmin 1e-15; the kit cells' 0.5 V leakage, tens of fA, 4-13 %).
+  (our leakages moved < 0.2 % from gmin 1e-15; the kit cells' 0.5 V leakage, tens of fA, 2-13 %).
 
 Indices: 1.8 V slews 0.01-1.5 ns; 0.5 V slews 10-1500 ns (the cells are ~1000x slower there).
 Slews are 20-80 %, delays at 50 %, as the kit's Liberty. Internal energy per transition =

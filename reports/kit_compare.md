@@ -8,7 +8,7 @@ bench per supply (ngspice, kit models tt, 25 C; one session per supply):
   (each loaded with 2 fF); mean of rise and fall 50 % delays.
 - Energy: from the cell's own supply over a full input cycle less its mean leakage over
   that time, halved (per output transition; includes charging its four loads' inputs).
-- Leakage: mean of the two input states, `.op` with gmin 1e-18 (the kit cells leak tens of fA at 0.5 V; gmin 1e-15 added 10-15 %).
+- Leakage: mean of the two input states, `.op` with gmin 1e-18 (the kit cells leak tens of fA at 0.5 V; gmin 1e-15 added 2-13 %).
 - Area: ours from the drawn boundary (5.44 um row), the kit's from its LEF (2.72 um row).
 
 Ratio = ours / kit.
