@@ -17,7 +17,7 @@ from .. import cells, paths
 from ..extract import extract
 from ..sim import netlist, ngspice, vectors
 from ..sim.corner import LEAK_OPTIONS
-from ..tools import FlowError
+from ..tools import FlowError, progress
 from .liberty import area, num
 
 KIT = "sky130_fd_sc_hd__"
@@ -110,8 +110,10 @@ def measure():
     pairs = []
     for c in cells.names(("logic",)):
         k = kit_name(c)
+        progress(f"kit compare: {c} beside {k} (extracting the kit cell)")
         pairs.append(((c, netlist.rc_netlist(c)), (k, extract_kit(k))))
     def run(corner):
+        progress(f"kit compare: simulating {corner}")
         return ngspice.session(bench(corner, pairs), paths.stage_dir("kit", "sim"), name=corner)[0]
     with ThreadPoolExecutor(len(CORNERS)) as ex:
         sessions = dict(zip(CORNERS, ex.map(run, CORNERS)))
