@@ -107,6 +107,7 @@ def cmd_lef(args):
 
 
 def cmd_sim(args):
+    from . import paths
     from .char import liberty
     from .sim import corner, verify
     corners = args.corners.split(",") if args.corners else corner.CHECK_CORNERS
@@ -115,7 +116,7 @@ def cmd_sim(args):
     for c, r in results.items():
         if r["char_cells"]:
             progress(f"liberty {c} -> {liberty.write(r)}")
-    fails = verify.check(results)
+    fails = verify.check(results, report=paths.stage_dir("sim") / "vectors.json")
     for f in fails:
         print(f"vectors: {f}", file=sys.stderr)
     progress(f"vectors: {len(fails)} failures over {len(results)} corners (build/sim/vectors.json)")

@@ -3,6 +3,7 @@
 Icarus Verilog runs lib/ovgate.v (as regenerated from the registry) on the same vector
 sequences; every sample must equal the model's value and lie within 10 % of a rail.
 """
+import fcntl
 import json
 
 from .. import cells, paths
@@ -33,10 +34,12 @@ def testbench(seqs):
 def model_values(seqs):
     """{(cell, step, output): '0'|'1'|'x'} from Icarus."""
     wd = paths.stage_dir("sim", "verilog")
-    (wd / "ovgate.v").write_text(verilog.text())
-    (wd / "tb.v").write_text(testbench(seqs))
-    run(["iverilog", "-g2005", "-o", "tb.vvp", "ovgate.v", "tb.v"], cwd=wd, log=wd / "iverilog.log")
-    out = run(["vvp", "-n", "tb.vvp"], cwd=wd, log=wd / "vvp.log")
+    with open(wd / "lock", "w") as lock:       # parallel checks share this directory
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        (wd / "ovgate.v").write_text(verilog.text())
+        (wd / "tb.v").write_text(testbench(seqs))
+        run(["iverilog", "-g2005", "-o", "tb.vvp", "ovgate.v", "tb.v"], cwd=wd, log=wd / "iverilog.log")
+        out = run(["vvp", "-n", "tb.vvp"], cwd=wd, log=wd / "vvp.log")
     vals = {}
     for line in out.splitlines():
         if line.startswith("VEC "):
@@ -45,9 +48,9 @@ def model_values(seqs):
     return vals
 
 
-def check(results):
+def check(results, report=None):
     """Compare every corner's samples with the model. Returns a list of failure strings
-    (each naming cell, corner, step, output) and writes build/sim/vectors.json."""
+    (each naming cell, corner, step, output); writes them and the sample counts to `report`."""
     seqs = {}
     for res in results.values():
         seqs.update(res["sequences"])
@@ -71,6 +74,6 @@ def check(results):
                         fails.append(f"{where}: not within {SWING:.0%} of the rail")
                     n += 1
             summary.setdefault(c, {})[corner] = n
-    (paths.stage_dir("sim") / "vectors.json").write_text(
-        json.dumps(dict(samples=summary, failures=fails), indent=1, sort_keys=True))
+    if report:
+        report.write_text(json.dumps(dict(samples=summary, failures=fails), indent=1, sort_keys=True))
     return fails
