@@ -9,8 +9,9 @@ B := build
 J ?= $(shell nproc)
 MAKEFLAGS += -j$(J) --no-print-directory
 
-.PHONY: all setup cells drc lvs xor lef block study checks signoff test clean
+.PHONY: all setup cells drc lvs xor lef block study sim lib datasheets kit-compare update-views checks signoff test clean
 all: signoff
+	@$(MAKE) study sim datasheets kit-compare
 
 setup: $(VENV)/.stamp
 $(VENV)/.stamp: pyproject.toml scripts/setup.sh
@@ -42,6 +43,24 @@ $(B)/stamp/lef: $(ROW_STAMPS)
 	$(OV) lef --out $(B)/lef/ovgate.lef && touch $@
 $(B)/stamp/block: $(ROW_STAMPS) lib/ovgate.lef $(wildcard lib/*.lib) $(wildcard blocks/rowcells/*)
 	$(OV) block rowcells && touch $@
+SIM_CELLS = $(shell $(OV) list --names --kind logic,tie,decap,study)
+$(B)/stamp/sim: $(addprefix $(B)/stamp/ext.,$(SIM_CELLS))
+	$(OV) sim && $(OV) lib && touch $@
+$(B)/stamp/datasheets: $(B)/stamp/sim
+	$(OV) datasheets && touch $@
+$(B)/stamp/kit-compare: $(addprefix $(B)/stamp/ext.,$(shell $(OV) list --names --kind logic))
+	$(OV) kit-compare && touch $@
+sim lib: setup
+	@$(MAKE) $(B)/stamp/sim
+datasheets: setup
+	@$(MAKE) $(B)/stamp/datasheets
+kit-compare: setup
+	@$(MAKE) $(B)/stamp/kit-compare
+# install the regenerated views into lib/ and datasheets/ (then commit them)
+update-views: setup
+	@$(MAKE) $(B)/stamp/sim $(B)/stamp/lef
+	$(OV) lib --install && $(OV) verilog && $(OV) datasheets --install && $(OV) lef
+
 $(B)/stamp/study: $(addprefix $(B)/stamp/draw.,ovgate__dnor8_conv ovgate__dnor8_cf)
 	$(OV) study && touch $@
 study: setup
