@@ -36,3 +36,21 @@ def scratch_build(tmp_path):
 
 ALL_CELLS = cells.names()
 LVS_CELLS = cells.names(("logic", "tie", "decap", "study"))
+
+
+def once_per_run(name, produce):
+    """Run `produce()` once per test run, shared by all pytest-xdist workers (file lock plus
+    the run's id), and return its JSON-able result to every caller."""
+    import fcntl
+    d = paths.stage_dir("tests")
+    run_id = os.environ.get("PYTEST_XDIST_TESTRUNUID", f"pid{os.getpid()}")
+    cache = d / f"{name}.json"
+    with open(d / f"{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if cache.exists():
+            saved = json.loads(cache.read_text())
+            if saved["run"] == run_id:
+                return saved["results"]
+        res = produce()
+        cache.write_text(json.dumps(dict(run=run_id, results=res)))
+        return res

@@ -3,15 +3,14 @@
 One study simulation (one ngspice session per corner, corners in parallel) is shared by
 all tests of a run, also across pytest-xdist workers (file lock + the run's id).
 """
-import fcntl
-import json
-import os
 import re
 
 import pytest
 
 from ovgate import paths
 from ovgate.study import netinfo, run, variants
+
+from conftest import once_per_run
 
 # typical and the slow corner (ss_n40C: the slower ss at 0.5 V, reports/keeper_study.md)
 CORNERS = ("tt_025C_1v80", "ss_n40C_1v80", "tt_025C_0v50", "ss_n40C_0v50")
@@ -20,18 +19,7 @@ SUPPLY_18 = [c for c in CORNERS if c.endswith("1v80")]
 
 @pytest.fixture(scope="session")
 def study():
-    d = paths.stage_dir("study")
-    run_id = os.environ.get("PYTEST_XDIST_TESTRUNUID", f"pid{os.getpid()}")
-    cache = d / "test_results.json"
-    with open(d / "test.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if cache.exists():
-            saved = json.loads(cache.read_text())
-            if saved["run"] == run_id:
-                return saved["results"]
-        res = run.simulate(CORNERS)
-        cache.write_text(json.dumps(dict(run=run_id, results=res)))
-        return res
+    return once_per_run("study", lambda: run.simulate(CORNERS))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
