@@ -1,93 +1,93 @@
 # ovgate: draw -> DRC -> extract -> LVS -> simulate -> characterize -> views -> block
 # `make` installs what is missing, builds and checks everything; `make test` runs the tests.
+# Every public target makes sure the venv exists, then runs ONE inner make over the stamp
+# files of its stages, so shared stages are never built twice at once under -j.
 SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 OV := $(PY) -m ovgate
 B := build
+S := $(B)/stamp
 J ?= $(shell nproc)
 MAKEFLAGS += -j$(J) --no-print-directory
+INNER = @$(MAKE) -f $(firstword $(MAKEFILE_LIST))
 
-.PHONY: all setup cells drc lvs xor lef block study sim lib datasheets kit-compare update-views checks signoff test clean
-all: signoff
-	@$(MAKE) study sim datasheets kit-compare
+PUBLIC := all cells drc lvs xor lef block checks signoff study sim lib datasheets kit-compare update-views
+.PHONY: setup test clean $(PUBLIC) $(addprefix _,$(PUBLIC))
+
+all: setup
+	$(INNER) _all
+$(filter-out all,$(PUBLIC)): setup
+	$(INNER) _$@
 
 setup: $(VENV)/.stamp
 $(VENV)/.stamp: pyproject.toml scripts/setup.sh
 	bash scripts/setup.sh $(PYTHON) $(VENV)
 	@touch $@
 
-# cell lists come from the registry (the drawing scripts themselves)
-CELLS = $(shell $(OV) list --names)
-LVS_CELLS = $(shell $(OV) list --names --kind logic,tie,decap,study)
-SRC := $(shell find ovgate -name '*.py' 2>/dev/null)
-
-$(B)/stamp/draw.%: $(SRC) | setup
-	@mkdir -p $(@D)
-	$(OV) draw $* && touch $@
-$(B)/stamp/drc.%: $(B)/stamp/draw.% $(B)/stamp/draw.ovgate__tap_1
-	$(OV) drc $* && touch $@
-$(B)/stamp/ext.%: $(B)/stamp/draw.%
-	$(OV) extract $* && touch $@
-$(B)/stamp/lvs.%: $(B)/stamp/ext.% schematics/%.spice
-	$(OV) lvs $* && touch $@
-$(B)/stamp/xor.%: $(B)/stamp/draw.%
-	$(OV) xor $* && touch $@
-$(B)/stamp/array: $(addprefix $(B)/stamp/draw.,$(CELLS))
-	$(OV) drc --array && touch $@
-
-# views are regenerated into build/; `make update-views` installs them into lib/ to commit
-ROW_STAMPS = $(addprefix $(B)/stamp/draw.,$(shell $(OV) list --names --kind logic,tie,tap,fill,decap))
-$(B)/stamp/lef: $(ROW_STAMPS)
-	$(OV) lef --out $(B)/lef/ovgate.lef && touch $@
-$(B)/stamp/block: $(ROW_STAMPS) lib/ovgate.lef $(wildcard lib/*.lib) $(wildcard blocks/rowcells/*)
-	$(OV) block rowcells && touch $@
-SIM_CELLS = $(shell $(OV) list --names --kind logic,tie,decap,study)
-$(B)/stamp/sim: $(addprefix $(B)/stamp/ext.,$(SIM_CELLS))
-	$(OV) sim && $(OV) lib && touch $@
-$(B)/stamp/datasheets: $(B)/stamp/sim
-	$(OV) datasheets && touch $@
-$(B)/stamp/kit-compare: $(addprefix $(B)/stamp/ext.,$(shell $(OV) list --names --kind logic))
-	$(OV) kit-compare && touch $@
-sim lib: setup
-	@$(MAKE) $(B)/stamp/sim
-datasheets: setup
-	@$(MAKE) $(B)/stamp/datasheets
-kit-compare: setup
-	@$(MAKE) $(B)/stamp/kit-compare
-# install the regenerated views into lib/ and datasheets/ (then commit them)
-update-views: setup
-	@$(MAKE) $(B)/stamp/sim $(B)/stamp/lef
-	$(OV) lib --install && $(OV) verilog && $(OV) datasheets --install && $(OV) lef
-
-$(B)/stamp/study: $(addprefix $(B)/stamp/draw.,ovgate__dnor8_conv ovgate__dnor8_cf)
-	$(OV) study && touch $@
-study: setup
-	@$(MAKE) $(B)/stamp/study
-lef: setup
-	@$(MAKE) $(B)/stamp/lef
-block: setup
-	@$(MAKE) $(B)/stamp/block
-
-cells: setup
-	@$(MAKE) $(addprefix $(B)/stamp/draw.,$(CELLS))
-drc: setup
-	@$(MAKE) $(addprefix $(B)/stamp/drc.,$(CELLS)) $(B)/stamp/array
-lvs: setup
-	@$(MAKE) $(addprefix $(B)/stamp/lvs.,$(LVS_CELLS))
-xor: setup
-	@$(MAKE) $(addprefix $(B)/stamp/xor.,$(CELLS))
-checks: setup
-	@$(MAKE) drc lvs xor lef block
-signoff: setup
-	@$(MAKE) checks; rc=$$?; $(OV) signoff; exit $$rc
-
 # the checks build what the tests read; -k so that every failure shows up in pytest
 test: setup
-	-@$(MAKE) -k checks
+	-$(INNER) -k _checks
 	@$(PY) -m pytest -n $(J) -q -rfE; rc=$$?; \
 	  if [ $$rc = 5 ]; then echo "make test: pytest collected no tests" >&2; exit 1; fi; exit $$rc
 
 clean:
 	rm -rf $(B)
+
+ifneq ($(wildcard $(PY)),)
+# cell lists come from the registry (the drawing scripts themselves)
+CELLS := $(shell $(OV) list --names)
+ROW := $(shell $(OV) list --names --kind logic,tie,tap,fill,decap)
+LVS_CELLS := $(shell $(OV) list --names --kind logic,tie,decap,study)
+LOGIC := $(shell $(OV) list --names --kind logic)
+DRAW_SRC := $(wildcard ovgate/rules.py ovgate/geometry.py ovgate/template.py ovgate/devices.py \
+                       ovgate/draw.py ovgate/cells/*.py)
+draw = $(addprefix $(S)/draw.,$(1))
+
+$(S)/draw.%: $(DRAW_SRC)
+	@mkdir -p $(@D)
+	$(OV) draw $* && touch $@
+$(S)/drc.%: $(S)/draw.% $(S)/draw.ovgate__tap_1
+	$(OV) drc $* && touch $@
+$(S)/ext.%: $(S)/draw.%
+	$(OV) extract $* && touch $@
+$(S)/lvs.%: $(S)/ext.% schematics/%.spice
+	$(OV) lvs $* && touch $@
+$(S)/xor.%: $(S)/draw.%
+	$(OV) xor $* && touch $@
+$(S)/array: $(call draw,$(CELLS))
+	$(OV) drc --array && touch $@
+# views are regenerated into build/; `make update-views` installs them into lib/ to commit
+$(S)/lef: $(call draw,$(ROW))
+	$(OV) lef --out $(B)/lef/ovgate.lef && touch $@
+$(S)/block: $(call draw,$(ROW)) lib/ovgate.lef $(wildcard lib/*.lib blocks/rowcells/*)
+	$(OV) block rowcells && touch $@
+$(S)/sim: $(addprefix $(S)/ext.,$(LVS_CELLS))
+	$(OV) sim && $(OV) lib && touch $@
+$(S)/datasheets: $(S)/sim
+	$(OV) datasheets && touch $@
+$(S)/kit-compare: $(addprefix $(S)/ext.,$(LOGIC))
+	$(OV) kit-compare && touch $@
+$(S)/study: $(call draw,ovgate__dnor8_conv ovgate__dnor8_cf)
+	$(OV) study && touch $@
+
+_cells: $(call draw,$(CELLS))
+_drc: $(addprefix $(S)/drc.,$(CELLS)) $(S)/array
+_lvs: $(addprefix $(S)/lvs.,$(LVS_CELLS))
+_xor: $(addprefix $(S)/xor.,$(CELLS))
+_lef: $(S)/lef
+_block: $(S)/block
+_checks: _drc _lvs _xor _lef _block
+_signoff:
+	$(INNER) _checks; rc=$$?; $(OV) signoff; exit $$rc
+_study: $(S)/study
+_sim _lib: $(S)/sim
+_datasheets: $(S)/datasheets
+_kit-compare: $(S)/kit-compare
+_all:
+	$(INNER) _signoff && $(INNER) _study _sim _datasheets _kit-compare
+# install the regenerated views into lib/ and datasheets/ (then commit them)
+_update-views: $(S)/sim $(S)/lef
+	$(OV) lib --install && $(OV) verilog && $(OV) datasheets --install && $(OV) lef
+endif

@@ -9,7 +9,7 @@ def draw(name):
     canvas = entry["draw"]()
     out = paths.gds(name)
     out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_name(out.stem + ".tmp.gds")
+    tmp = out.with_name(f"{out.stem}.{os.getpid()}.tmp.gds")
     canvas.write(tmp)
     os.replace(tmp, out)      # a failed draw never leaves a half-written GDS
     return out

@@ -8,7 +8,7 @@ import json
 import re
 import time
 
-from .. import cells, paths
+from .. import cells, magic, paths
 from ..check import drc_klayout, drc_magic, lvs
 from ..tools import FlowError, progress, run
 from ..views.lef import row_cells
@@ -91,28 +91,17 @@ def static_timing(block, src, out, corner, lib_dir):
 
 # device-level extraction only: the cell stage's extresist pass crashes Magic on a whole block
 EXTRACT_TCL = r"""
-proc run {args} { if {[catch {uplevel 1 $args} e]} { puts "TCL_ERROR in '$args': $e" } }
-gds readonly true
-run gds read {%(gds)s}
-run load %(top)s
-select top cell
 run extract path ext
 run extract all
 run ext2spice lvs
 run ext2spice -p ext -o {%(top)s.spice}
-puts EXTRACT_DONE
-quit -noprompt
 """
 
 
 def extract_devices(top, gds_path, outdir):
     (outdir / "ext").mkdir(parents=True, exist_ok=True)
-    tcl = outdir / "extract.tcl"
-    tcl.write_text(EXTRACT_TCL % dict(gds=gds_path.resolve(), top=top))
-    log = run(["magic", "-dnull", "-noconsole", "-rcfile", str(paths.MAGICRC), str(tcl)],
-              cwd=outdir, log=outdir / "extract.log")
-    if "EXTRACT_DONE" not in log or "TCL_ERROR" in log:
-        raise FlowError(f"{top}: Magic extraction of {gds_path} failed (see {outdir / 'extract.log'})")
+    magic.batch(magic.load(gds_path.resolve(), top) + EXTRACT_TCL % dict(top=top), outdir, "extract",
+                f"{top}: Magic extraction of {gds_path}")
     return outdir / f"{top}.spice"
 
 

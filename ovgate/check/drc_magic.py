@@ -2,15 +2,9 @@
 import json
 import re
 
-from .. import paths
-from ..tools import run
+from .. import magic, paths
 
 TCL = r"""
-proc run {args} { if {[catch {uplevel 1 $args} e]} { puts "TCL_ERROR in '$args': $e" } }
-gds readonly true
-run gds read {%(gds)s}
-run load %(top)s
-select top cell
 drc style drc(full)
 drc euclidean on
 drc check
@@ -19,8 +13,6 @@ puts "DRC_COUNT_TOTAL [drc list count total]"
 foreach {msg boxes} [drc listall why] {
   foreach b $boxes { puts "DRC_BOX {$msg} $b" }
 }
-puts "DRC_DONE"
-quit -noprompt
 """
 
 UNIT = 0.005   # Magic internal unit with the kit's magicrc (scalegrid 1 2), um
@@ -29,13 +21,7 @@ UNIT = 0.005   # Magic internal unit with the kit's magicrc (scalegrid 1 2), um
 def check(gds, top, outdir=None):
     """Returns dict(count, violations=[{rule, x, y}...]) and writes <top>.magic.json."""
     outdir = outdir or paths.stage_dir("drc")
-    tcl = outdir / f"{top}.magic.tcl"
-    tcl.write_text(TCL % dict(gds=gds, top=top))
-    out = run(["magic", "-dnull", "-noconsole", "-rcfile", str(paths.MAGICRC), str(tcl)],
-              cwd=outdir, log=outdir / f"{top}.magic.log")
-    if "DRC_DONE" not in out or "TCL_ERROR" in out:
-        err = [l for l in out.splitlines() if "TCL_ERROR" in l][:3]
-        raise RuntimeError(f"Magic DRC of {top} did not complete: {err or 'no DRC_DONE'}")
+    out = magic.batch(magic.load(gds, top) + TCL, outdir, f"{top}.magic", f"Magic DRC of {top}")
     viol = []
     for m in re.finditer(r"^DRC_BOX \{(.*)\} (-?\d+) (-?\d+) (-?\d+) (-?\d+)", out, re.M):
         x0, y0, x1, y1 = (int(v) * UNIT for v in m.groups()[1:])

@@ -119,7 +119,6 @@ def plot_bars(results, corners, out):
 
 def write(results, wall):
     out = paths.stage_dir("study")
-    tt = [c for c in ("tt_025C_1v80", "tt_025C_0v50") if c in results]
     slow05, slow18 = slow_corner(results)
     main = [c for c in ("tt_025C_1v80", slow18, "tt_025C_0v50", slow05) if c in results]
     plot_margins(main, out / "noise_margin.png")

@@ -8,9 +8,9 @@ depends only on the GDS, so the committed file can be compared with a regenerate
 """
 import re
 
-from .. import cells, paths
+from .. import cells, magic, paths
 from ..rules import TEMPLATE
-from ..tools import FlowError, progress, run
+from ..tools import FlowError, progress
 
 SITE = "ovgate_site"
 ROW_KINDS = ("logic", "tie", "tap", "fill", "decap")   # study cells are not placed in rows
@@ -36,8 +36,7 @@ def row_cells():
 
 def _magic_lef(names, outdir):
     """One Magic session writes <outdir>/<cell>.lef for every cell."""
-    body = ["proc run {args} { if {[catch {uplevel 1 $args} e]} { puts \"TCL_ERROR in '$args': $e\" } }",
-            "gds readonly true"]
+    body = []
     for n in names:
         gds = paths.gds(n)
         if not gds.exists():
@@ -51,14 +50,7 @@ def _magic_lef(names, outdir):
         body.append(CELL_TCL % dict(
             cell=n, cls=CLASS[e["kind"]], site=SITE, out=(outdir / f"{n}.lef").resolve(),
             ports="\n".join(f"run port {p} class {c}\nrun port {p} use {u}" for p, c, u in ports)))
-    body += ["puts LEF_DONE", "quit -noprompt"]
-    tcl = outdir / "lef.tcl"
-    tcl.write_text("\n".join(body) + "\n")
-    out = run(["magic", "-dnull", "-noconsole", "-rcfile", str(paths.MAGICRC), str(tcl)],
-              cwd=outdir, log=outdir / "lef.log")
-    if "LEF_DONE" not in out or "TCL_ERROR" in out:
-        err = [l for l in out.splitlines() if "TCL_ERROR" in l][:3]
-        raise FlowError(f"Magic LEF write failed: {err or 'incomplete run'} (log {outdir / 'lef.log'})")
+    magic.batch("\n".join(body), outdir, "lef", "Magic LEF write")
 
 
 def _macro(text, name):
