@@ -53,3 +53,72 @@ across abutments; the tap cell (2 sites) carries its implants only around its ta
 Devices: `sky130_fd_pr__nfet_01v8_lvt` (with lvtn) and `sky130_fd_pr__pfet_01v8`, L = 0.15 um.
 **Unit inverter** (drive 1): nfet 0.42 um / pfet 0.84 um. Drive n = n unit inverters in
 fingers of 0.84 / 1.68 um (the tallest the template allows).
+
+## Cells (release 1)
+
+| cell | what | width |
+|---|---|---|
+| `ovgate__inv_2/4/16` | Y = !A, 1/2/8 fingers of 0.84/1.68 um | 1.84 / 2.30 / 5.06 um |
+| `ovgate__buf_4/16` | X = A, first stage a quarter of the output stage (fan-out 4 inside) | 3.68 / 6.90 um |
+| `ovgate__clkbuf_16` | X = A, nfet fingers 0.44 um for equal rise/fall at 0.5 V (94.7 / 95.2 ns, 50 fF) | 6.90 um |
+| `ovgate__tie_1` | HI and LO from a cross-coupled pair; no gate on a rail | 1.84 um |
+| `ovgate__tap_1` | ties the nwell to VPWR and the substrate to VGND (2 sites) | 0.92 um |
+| `ovgate__fill_1/2/4` | frame with implant bands, no devices | 0.46-1.84 um |
+| `ovgate__decap_8` | nfet and pfet MOS capacitors, L 2.02 um | 3.68 um |
+| `ovgate__dnor8_conv/cf` | study cells: footless 8-input domino NOR, inverter- or NAND2(D, CLK)-driven keeper (no Liberty) | 11.04 um |
+
+Per-cell figures: `reports/signoff.md` (DRC, LVS, XOR), `datasheets/<cell>.md` (one page each;
+`make datasheets` adds the layout pictures in `build/datasheets/`), `reports/kit_compare.md`.
+
+## What is checked, and where
+
+| check | module | test |
+|---|---|---|
+| Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid), each cell between two taps and the abutment array (every cell beside every other and its own X mirror, 4 rows flipped in Y, taps every <= 14 um) | `check/drc_magic.py`, `check/drc_klayout.py`, `placement.py` | `tests/test_signoff.py` |
+| netgen LVS of the Magic extraction against `schematics/<cell>.spice` (judged on "Circuits match uniquely." and no property errors) | `extract.py`, `check/lvs.py` | `tests/test_signoff.py` |
+| XOR of diff/poly/met1 against every cell of sky130_fd_sc_hd and _hdll in 8 orientations | `check/xor_kit.py` | `tests/test_signoff.py` |
+| LEF pins on their drawn shapes; committed LEF = regenerated | `views/lef.py`, `check/lef_layout.py` | `tests/test_lef.py` |
+| extracted RC netlists against the Verilog models under Icarus, typical and slow corner, 0.5 and 1.8 V, full swing | `sim/` | `tests/test_sim.py` |
+| Liberty read by OpenSTA and liberty-parser; committed = regenerated; one arc per cell re-simulated within 10 % | `char/` | `tests/test_liberty.py` |
+| keeper study: noise margins, overlap, planted faults, vectors | `study/` | `tests/test_study.py` |
+| routed block: DRT 0, placement, both DRCs, LVS, STA at both supplies | `block/`, `blocks/rowcells/` | `tests/test_block.py` |
+| damaged copies: spacing below a rule (edited rule table), only contact removed, inner node cut, inputs swapped, LEF pin moved, Liberty delay halved, routed wire cut, NAND keeper replaced by an inverter, keeper shrunk | `tests/damage.py` | `tests/test_damage_layout.py`, `test_lef.py`, `test_liberty.py`, `test_block.py`, `test_study.py` |
+| bad input: unknown cell, broken rule value, missing tool (nothing built is lost) | `__main__.py`, `tools.py`, `rules.py` | `tests/test_errors.py` |
+
+A rule edited below its DRM value is drawn anyway, with a warning naming the rule, so that
+both DRC decks report it with its rule id and a coordinate; a value that is not a number
+stops the draw before anything is written.
+
+## Corners and figures
+
+Corners are named as the kit names them (`tt_025C_0v50`, `tt_025C_1v80`, `ss_n40C_0v50`, ...),
+models from `libs.tech/combined/sky130.lib.spice`. The slow corner at 0.5 V is **ss_n40C_0v50**:
+near threshold, hot silicon is faster than tt and cold ss is 30-100x slower (measured on both,
+`reports/characterization.md`). Every figure comes from ngspice on Magic RC extractions
+(`extresist` + capacitance); one ngspice session per corner runs every vector and measure.
+
+Liberty (`lib/ovgate__tt_025C_0v50.lib`, `lib/ovgate__tt_025C_1v80.lib`) is written from our own
+runs through a jinja2 template; tie/tap/fill/decap carry area, leakage and pins only; study cells
+have none. After changing a cell, `make update-views` regenerates lib/ and datasheets/ for commit.
+
+Against the kit (`reports/kit_compare.md`, tt, same bench, both sides extracted): area 1.85x
+(our rows are twice as tall), FO4 delay 0.82x at 1.8 V and 0.07x at 0.5 V, energy 0.75x, and
+leakage 106x (1.8 V) to 224x (0.5 V) the kit's. The leakage is the price of the request's device
+choice: nfet_01v8_lvt with standard-Vt pfet_01v8, where the kit pairs nfet_01v8 with pfet_01v8_hvt.
+
+## The routed block
+
+`blocks/rowcells/` is routed with plain openroad Tcl (not OpenROAD-flow-scripts): the netlist is
+hand-written (no synthesis) and the library is small, so the platform variables of ORFS would add
+nothing; the kit's tech LEF is read in place with `lib/ovgate.lef` and our Liberty. Taps at
+`tapcell -distance 14` (the latch-up limit, verified on a packed block), met1 followpins with
+met4/met5 straps, a hand-built clock tree (clkbuf_16 root, four clkbuf_16, buf_4/buf_16 leaves:
+the library has no flops for CTS to balance), fillers and decaps in the gaps. The routed DEF is
+merged with our GDS in KLayout and signed off like a cell. `reports/block_rowcells.md` has the
+figures.
+
+## Python packages
+
+All packages the request names are served by PyPI and used as named: klayout (the pip module;
+the kit DRC deck runs in the `klayout` binary), numpy, scipy, matplotlib, pytest (with
+pytest-xdist for `-n`), liberty-parser, jinja2.
