@@ -13,6 +13,11 @@ J ?= $(shell nproc)
 MAKEFLAGS += -j$(J) --no-print-directory
 INNER = @$(MAKE) -f $(firstword $(MAKEFILE_LIST))
 
+# the outer make runs public targets one after another (their inner makes are parallel)
+ifeq ($(MAKELEVEL),0)
+.NOTPARALLEL:
+endif
+
 PUBLIC := all cells drc lvs xor lef block checks signoff study sim lib datasheets kit-compare update-views
 .PHONY: setup test clean $(PUBLIC) $(addprefix _,$(PUBLIC))
 
