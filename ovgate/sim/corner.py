@@ -226,7 +226,8 @@ def build(corner, characterize):
                 char_cells=char_cells, loads={c: loads(c) for c in char_cells},
                 arcs={c: vectors.arcs(c) for c in char_cells},
                 sequences={c: vectors.sequence(c) for c in vec_cells},
-                leak_states={c: [s for s, _ in rows] for c, rows in leak.items()})
+                leak_states={c: [s for s, _ in rows] for c, rows in leak.items()},
+                optional=[name for _, name, key in vec_meas if key[0] == "vdelay"])
     return "\n".join(text), meta
 
 
@@ -234,8 +235,12 @@ def run(corner, characterize):
     """Simulate one corner; returns the results dict (also written to build/sim/<corner>/)."""
     deck, meta = build(corner, characterize)
     wd = paths.stage_dir("sim", corner)
-    rows, _ = ngspice.session(deck, wd, name=corner)
+    rows, _ = ngspice.session(deck, wd, name=corner, optional=meta["optional"])
     values = {r["k"]: r["v"] for r in rows}
+    # an output change the model expects but the layout never makes: the vector check's
+    # samples report it; its delay is simply absent
+    for k in [k for k, v in values.items() if k.startswith("vdelay/") and not isinstance(v, float)]:
+        del values[k]
     bad = [k for k, v in values.items() if not isinstance(v, float)]
     if bad:
         raise FlowError(f"{corner}: measure {bad[0]} gave no number ({len(bad)} such; log {wd / corner}.log)")

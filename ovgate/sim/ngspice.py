@@ -40,8 +40,12 @@ def parse_results(out):
     return rows
 
 
-def session(deck, workdir, name="session"):
-    """Run one deck in batch mode in workdir; returns (rows, output)."""
+def session(deck, workdir, name="session", optional=()):
+    """Run one deck in batch mode in workdir; returns (rows, output).
+
+    `optional`: names of measures whose failure the caller judges itself (a delay of an
+    output that, in a damaged cell, never switches); any other failure is an error.
+    """
     workdir.mkdir(parents=True, exist_ok=True)
     spinit = paths.PDK / "libs.tech/combined/spinit"
     if spinit.exists():
@@ -49,9 +53,11 @@ def session(deck, workdir, name="session"):
     sp = workdir / f"{name}.sp"
     sp.write_text(deck)
     out = run(["ngspice", "-b", sp.name], cwd=workdir, log=workdir / f"{name}.log", timeout=3000)
+    optional = set(optional)
     bad = [l for l in out.splitlines()
            if re.search(r"(Error|error):.*(measure|meas|out of interval)|failed|singular matrix|"
-                        r"Timestep too small|could not find", l)]
+                        r"Timestep too small|could not find", l)
+           and not ((m := re.search(r"meas\w* \w+ (\S+) ", l)) and m.group(1) in optional)]
     if bad:
         raise FlowError(f"ngspice session {workdir / sp.name}: {bad[0].strip()} "
                         f"({len(bad)} such lines; log {workdir / (name + '.log')})")

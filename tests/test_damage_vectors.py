@@ -1,0 +1,50 @@
+"""Damaged layouts through the ordinary simulation stage: the extracted netlist of a buf_4
+with its inner node cut, or of a dnor8_cf with CLK and A0 swapped, simulated beside every
+good cell (one session, the slow corner at 1.8 V), must fail it; the good cells still pass."""
+import shutil
+
+from ovgate import paths
+from ovgate.devices import PCON_Y0
+from ovgate.extract import extract
+from ovgate.template import site_x
+
+import damage
+from conftest import ovgate
+
+CORNER = "ss_n40C_1v80"
+
+
+def _damaged_extraction(build, cell, make):
+    bad = build / "gds" / f"{cell}.gds"
+    make(paths.gds(cell), bad)
+    out = build / "ext" / cell
+    shutil.rmtree(out)
+    out.mkdir()
+    extract(cell, gds=bad, outdir=out)
+
+
+def _sim_with(tmp_path, cell, make):
+    """The sim stage over every good extraction plus one damaged one."""
+    build = tmp_path / "build"
+    shutil.copytree(paths.BUILD / "ext", build / "ext",
+                    ignore=shutil.ignore_patterns("ext", "ext_rc", "*.log", "*.tcl"))
+    (build / "gds").mkdir()
+    _damaged_extraction(build, cell, make)
+    return ovgate("sim", "--corners", CORNER, env={"OVGATE_BUILD": str(build)})
+
+
+def test_inner_node_cut_fails_vectors(tmp_path):
+    """The cut leaves buf_4's second stage floating: the stage fails, naming the cell."""
+    x = site_x(3)   # the empty column between its stages (devices.chain)
+    r = _sim_with(tmp_path, "ovgate__buf_4", lambda g, o: damage.cut(
+        g, "ovgate__buf_4", (67, 20), (x - 0.1, PCON_Y0 - 0.2, x + 0.1, PCON_Y0 + 0.4), o))
+    assert r.returncode != 0
+    assert "vec_ovgate__buf_4" in r.stderr or f"vectors: ovgate__buf_4 {CORNER}" in r.stderr, r.stderr[-1500:]
+
+
+def test_inputs_swapped_fails_vectors(tmp_path):
+    r = _sim_with(tmp_path, "ovgate__dnor8_cf", lambda g, o: damage.swap_labels(
+        g, "ovgate__dnor8_cf", "CLK", "A0", o))
+    assert r.returncode == 1, r.stderr[-1500:]
+    fails = [l for l in r.stderr.splitlines() if l.startswith("vectors: ovgate__")]
+    assert fails and {l.split()[1] for l in fails} == {"ovgate__dnor8_cf"}, fails[:5]
