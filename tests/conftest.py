@@ -54,3 +54,29 @@ def once_per_run(name, produce):
         res = produce()
         cache.write_text(json.dumps(dict(run=run_id, results=res)))
         return res
+
+
+# --- damaged copies: each test marked @pytest.mark.damage(what, caught_by) is listed at the end
+def pytest_configure(config):
+    config.addinivalue_line("markers", "damage(what, caught_by): a damaged copy and the check that must catch it")
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    rep = (yield).get_result()
+    m = item.get_closest_marker("damage")
+    if m and rep.when == "call":
+        rep.user_properties.append(("damage", (m.args[0], m.args[1])))
+
+
+def pytest_terminal_summary(terminalreporter):
+    rows = []
+    for outcome in ("passed", "failed"):
+        for rep in terminalreporter.stats.get(outcome, []):
+            for k, v in getattr(rep, "user_properties", []):
+                if k == "damage":
+                    rows.append((v[0], v[1], "caught" if outcome == "passed" else "NOT CAUGHT", rep.nodeid))
+    if rows:
+        terminalreporter.section("damaged copies")
+        for what, check, verdict, node in sorted(rows):
+            terminalreporter.write_line(f"{verdict:10s} {what}  <-  {check}  [{node.split('::')[-1]}]")

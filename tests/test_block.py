@@ -68,6 +68,7 @@ def test_flow_time(res):
     assert res["seconds"]["total"] < 300
 
 
+@pytest.mark.damage("routed wire cut in the merged block GDS", "netgen LVS of the block")
 def test_cut_wire_fails_lvs(tmp_path):
     """Damaged copy: a 0.4 um gap in the longest routed met2 wire must break LVS."""
     cut = tmp_path / f"{BLOCK}.gds"

@@ -13,6 +13,7 @@ import damage
 from conftest import ovgate
 
 
+@pytest.mark.damage("spacing cut below its rule (li.space 0.12 in the rule table)", "Magic drc(full) + KLayout sky130A_mr (li.3)")
 def test_spacing_below_rule_fails_both_decks(tmp_path):
     """li.space edited below the DRM in a copy of the rule table: both decks name li.3 (inv_16: its drain bar sits one li.space from the sources)."""
     src = tmp_path / "src"
@@ -38,6 +39,7 @@ def _lvs_copy(cell, gds, tmp_path):
     return lvs.compare(spice, cell, paths.SCHEMATICS / f"{cell}.spice", cell, out, cell)
 
 
+@pytest.mark.damage("only contact of a node removed (inv_2 input poly contact)", "netgen LVS")
 def test_only_contact_removed_fails_lvs(tmp_path):
     """inv_2's input reaches its gate through one poly contact: remove it."""
     cell = "ovgate__inv_2"
@@ -55,6 +57,7 @@ def test_damage_does_not_fool_drc_on_good_cell(deck, tmp_path):
     assert deck.check(gds, top, outdir=tmp_path)["count"] == 0
 
 
+@pytest.mark.damage("inner node cut (buf_4 stage link)", "netgen LVS")
 def test_inner_node_cut_fails_lvs(tmp_path):
     """buf_4's inner node: the li1 link from the first stage's drain to the second's input."""
     cell = "ovgate__buf_4"
@@ -64,6 +67,7 @@ def test_inner_node_cut_fails_lvs(tmp_path):
     assert not _lvs_copy(cell, bad, tmp_path)["match"]
 
 
+@pytest.mark.damage("two inputs swapped (dnor8_cf CLK/A0)", "netgen LVS")
 def test_inputs_swapped_fails_lvs(tmp_path):
     """CLK and A0 of the domino NOR trade labels: an asymmetric swap netgen must see."""
     cell = "ovgate__dnor8_cf"

@@ -1,3 +1,4 @@
+import pytest
 """Damaged layouts through the ordinary simulation stage: the extracted netlist of a buf_4
 with its inner node cut, or of a dnor8_cf with CLK and A0 swapped, simulated beside every
 good cell (one session, the slow corner at 1.8 V), must fail it; the good cells still pass."""
@@ -33,6 +34,7 @@ def _sim_with(tmp_path, cell, make):
     return ovgate("sim", "--corners", CORNER, env={"OVGATE_BUILD": str(build)})
 
 
+@pytest.mark.damage("inner node cut (buf_4 stage link)", "ngspice vector check vs Verilog")
 def test_inner_node_cut_fails_vectors(tmp_path):
     """The cut leaves buf_4's second stage floating: the stage fails, naming the cell."""
     x = site_x(3)   # the empty column between its stages (devices.chain)
@@ -42,6 +44,7 @@ def test_inner_node_cut_fails_vectors(tmp_path):
     assert "vec_ovgate__buf_4" in r.stderr or f"vectors: ovgate__buf_4 {CORNER}" in r.stderr, r.stderr[-1500:]
 
 
+@pytest.mark.damage("two inputs swapped (dnor8_cf CLK/A0)", "ngspice vector check vs Verilog")
 def test_inputs_swapped_fails_vectors(tmp_path):
     r = _sim_with(tmp_path, "ovgate__dnor8_cf", lambda g, o: damage.swap_labels(
         g, "ovgate__dnor8_cf", "CLK", "A0", o))

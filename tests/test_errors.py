@@ -3,6 +3,8 @@ import hashlib
 import os
 import shutil
 
+import pytest
+
 from ovgate import paths
 
 from conftest import ovgate
@@ -31,6 +33,7 @@ def test_missing_tool_keeps_build(tmp_path):
     assert _digest(paths.BUILD / "gds") == before
 
 
+@pytest.mark.damage("rule value not a number", "rule table check")
 def test_broken_rule_value_is_refused(tmp_path):
     """A rule that is not a number stops the draw before anything is written."""
     src = tmp_path / "src"

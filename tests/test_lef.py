@@ -52,6 +52,7 @@ def test_lef_matches_layout():
     assert r["count"] == 0, r["violations"][:5]
 
 
+@pytest.mark.damage("LEF pin moved off its shape", "LEF-vs-layout check")
 def test_moved_pin_is_caught(tmp_path):
     """Damaged copy: the first signal pin's rectangle moved 0.46 um (one site) sideways."""
     text = COMMITTED.read_text()

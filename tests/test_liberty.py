@@ -78,6 +78,7 @@ def halve_cell_rise(text, cell):
 
 
 @pytest.mark.parametrize("name", corner.LIBERTY_CORNERS)
+@pytest.mark.damage("a Liberty delay halved", "one arc re-simulated within 10 % of its table")
 def test_arc_resimulates_within_10_percent(name):
     text = LIBS[name].read_text()
     points = spotcheck.table_points(text)

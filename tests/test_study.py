@@ -51,11 +51,13 @@ def test_conventional_keeper_overlaps(study, corner):
     assert not run.overlap_free(study[corner], "conv") and o["q"] > 0, o
 
 
+@pytest.mark.damage("cf keeper's NAND replaced by an inverter", "keeper/pull-down overlap check")
 @pytest.mark.parametrize("corner", SUPPLY_18)
 def test_fault_nand_replaced_by_inverter_trips_overlap_check(study, corner):
     assert not run.overlap_free(study[corner], "cf_nand_as_inv"), study[corner]["overlap"]["cf_nand_as_inv"]
 
 
+@pytest.mark.damage("keeper shrunk below its margin (L 2.0 um)", "noise-margin test")
 @pytest.mark.parametrize("key", ["conv_weak", "cf_weak"])
 def test_fault_shrunk_keeper_fails_noise_test(study, key):
     failing = [c for c in CORNERS if not run.margin_ok(study[c], key)]
