@@ -11,7 +11,7 @@ B := build
 S := $(B)/stamp
 J ?= $(shell nproc)
 MAKEFLAGS += -j$(J) --no-print-directory
-INNER = @$(MAKE) -f $(firstword $(MAKEFILE_LIST))
+INNER = $(MAKE) -f $(firstword $(MAKEFILE_LIST))
 
 # the outer make runs public targets one after another (their inner makes are parallel)
 ifeq ($(MAKELEVEL),0)
@@ -22,9 +22,9 @@ PUBLIC := all cells drc lvs xor lef block checks signoff study sim lib datasheet
 .PHONY: setup test clean $(PUBLIC) $(addprefix _,$(PUBLIC))
 
 all: setup
-	$(INNER) _all
+	@$(INNER) _all
 $(filter-out all,$(PUBLIC)): setup
-	$(INNER) _$@
+	@$(INNER) _$@
 
 setup: $(VENV)/.stamp
 $(VENV)/.stamp: pyproject.toml scripts/setup.sh
@@ -33,7 +33,7 @@ $(VENV)/.stamp: pyproject.toml scripts/setup.sh
 
 # the checks build what the tests read; -k so that every failure shows up in pytest
 test: setup
-	-$(INNER) -k _checks
+	-@$(INNER) -k _checks
 	@$(PY) -m pytest -n $(J) -q -rfE; rc=$$?; \
 	  if [ $$rc = 5 ]; then echo "make test: pytest collected no tests" >&2; exit 1; fi; exit $$rc
 
@@ -85,13 +85,13 @@ _lef: $(S)/lef
 _block: $(S)/block
 _checks: _drc _lvs _xor _lef _block
 _signoff:
-	$(INNER) _checks; rc=$$?; $(OV) signoff; exit $$rc
+	@$(INNER) _checks; rc=$$?; $(OV) signoff; exit $$rc
 _study: $(S)/study
 _sim _lib: $(S)/sim
 _datasheets: $(S)/datasheets
 _kit-compare: $(S)/kit-compare
 _all:
-	$(INNER) _signoff && $(INNER) _study _sim _datasheets _kit-compare
+	@$(INNER) _signoff && $(INNER) _study _sim _datasheets _kit-compare
 # install the regenerated views into lib/ and datasheets/ (then commit them)
 _update-views: $(S)/sim $(S)/lef
 	$(OV) lib --install && $(OV) verilog && $(OV) datasheets --install && $(OV) lef
