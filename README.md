@@ -122,3 +122,19 @@ figures.
 All packages the request names are served by PyPI and used as named: klayout (the pip module;
 the kit DRC deck runs in the `klayout` binary), numpy, scipy, matplotlib, pytest (with
 pytest-xdist for `-n`), liberty-parser, jinja2.
+
+## Run times (wall, this machine class; shared machines are noisy, so read them as ratios)
+
+| what | cores | time |
+|---|---|---|
+| draw + Magic DRC + KLayout DRC + extraction + LVS + XOR, all 14 cells and the abutment array (`make drc lvs xor`) | 6 | 27 s |
+| the same | 3 | 54 s (scales with cores: the stages run per cell under `make -j`) |
+| one characterization corner (all row cells, one ngspice session; model-load floor 3.1 s) | 1 | 23 s (tt 1.8 V) / 28.5 s (tt 0.5 V) |
+| keeper study, 6 corners, one session each | 8 | 196 s |
+| routed block: place, route, merge, both DRCs, LVS, STA | 8 | 15 s |
+| `make` from scratch (everything above, datasheets, kit compare) | 6 | 340 s |
+| `.ci/run` from a fresh clone (setup, checks, 140 tests) | 8 | 194 s |
+| `.ci/run` from a fresh clone | 2 (`taskset -c 0,1`) | 882 s |
+
+`.ci/run` prints its own stage times; the test summary ends with the list of damaged copies
+and the check that caught each.
