@@ -890,7 +890,7 @@ library ("ovgate__tt_025C_1v80") {
     cell ("ovgate__tie_1") {
         area : 10.01;
         cell_footprint : "ovgate__tie";
-        cell_leakage_power : -2.654e-08;
+        cell_leakage_power : 0;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";

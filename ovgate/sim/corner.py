@@ -43,6 +43,9 @@ SLEW_FRACTION = 0.6              # a 20-80 % slew is 0.6 of the full linear ramp
 VEC_POINTS = 10                  # least time points per vector step
 SETTLE = 0.1                     # first edge at this fraction of `half`
 LEAK_OPTIONS = "option gmin=1e-18 abstol=1e-18 reltol=1e-4"   # below every leakage read
+LEAK_FLOOR = 1e-16               # A: below it an .op reading is solver noise, recorded as 0
+                                 # (the tie cell, both devices on, read -4e-18 and -1.5e-17 A;
+                                 # the least real leakage here, decap_8 at 0.5 V, is 6e-16 A)
 
 
 def timing(vdd, section="tt"):
@@ -242,6 +245,9 @@ def run(corner, characterize):
     for k in [k for k, v in values.items() if k.startswith("vdelay/") and not isinstance(v, float)]:
         del values[k]
     bad = [k for k, v in values.items() if not isinstance(v, float)]
+    for k in [k for k, v in values.items() if k.startswith("leak/") and k not in bad]:
+        if abs(values[k]) < LEAK_FLOOR:
+            values[k] = 0.0
     if bad:
         raise FlowError(f"{corner}: measure {bad[0]} gave no number ({len(bad)} such; log {wd / corner}.log)")
     res = dict(meta, values=values)

@@ -25,7 +25,7 @@ Layout picture: `build/datasheets/ovgate__tie_1.png` (`python -m ovgate datashee
 
 | state | 0.5 V (pW) | 1.8 V (pW) |
 |---|---|---|
-| (no inputs) | -2.168e-06 | -2.654e-05 |
+| (no inputs) | 0 | 0 |
 
 ## Where the figures come from
 
