@@ -190,11 +190,12 @@ def main(argv=None):
     s.set_defaults(fn=cmd_drc)
     for name, fn, text in (("extract", cmd_extract, "Magic extraction (LVS and RC netlists)"),
                            ("lvs", cmd_lvs, "netgen LVS against schematics/<cell>.spice"),
-                           ("xor", cmd_xor, "XOR against every kit cell (diff, poly, met1)"),
-                           ("signoff", cmd_signoff, "write reports/signoff.md from build/")):
+                           ("xor", cmd_xor, "XOR against every kit cell (diff, poly, met1)")):
         s = sub.add_parser(name, help=text)
         s.add_argument("cells", nargs="*")
         s.set_defaults(fn=fn)
+    s = sub.add_parser("signoff", help="write reports/signoff.md from the check results in build/")
+    s.set_defaults(fn=cmd_signoff)
     s = sub.add_parser("lef", help="write lib/ovgate.lef (row cells) and check it against the GDS")
     s.add_argument("--out", help="write here instead of lib/ovgate.lef (e.g. build/lef/ovgate.lef)")
     s.set_defaults(fn=cmd_lef)

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from . import cells, paths
 from .geometry import DBU, um
-from .rules import TEMPLATE
+from .rules import LAYERS, TEMPLATE
 
 H = TEMPLATE["row.height"]
 TAP = "ovgate__tap_1"
@@ -32,7 +32,7 @@ class _Builder:
         return self.masters[name]
 
     def width(self, name):
-        return self.master(name).bbox_per_layer(self.layout.layer(235, 4)).width() * DBU
+        return self.master(name).bbox_per_layer(self.layout.layer(*LAYERS["prBoundary"])).width() * DBU
 
     def place(self, name, x, row, mirror_x=False):
         """Place at x in row `row`; odd rows are flipped in Y (MX) to share rails."""

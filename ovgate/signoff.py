@@ -5,6 +5,7 @@ import re
 import klayout.db as db
 
 from . import cells, paths
+from .rules import LAYERS
 
 
 def _load(path):
@@ -23,7 +24,7 @@ def _devices(cell):
 def _width(cell):
     ly = db.Layout()
     ly.read(str(paths.gds(cell)))
-    return ly.cell(cell).bbox_per_layer(ly.find_layer(235, 4)).width() * ly.dbu
+    return ly.cell(cell).bbox_per_layer(ly.find_layer(*LAYERS["prBoundary"])).width() * ly.dbu
 
 
 def rows():

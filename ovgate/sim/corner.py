@@ -61,10 +61,6 @@ def loads(cell):
     return [round(f * w * LOAD_PER_UM, 18) for f in LOAD_STEPS]
 
 
-def pwl(points):
-    return "PWL(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
-
-
 class Deck:
     def __init__(self, corner):
         self.section, self.temp, self.vdd = ngspice.CORNERS[corner]
@@ -105,7 +101,7 @@ def add_vectors(d, cell, t):
                 pts += [(k * step, prev * v), (k * step + edge, s[pin] * v)]
                 prev = s[pin]
         net = f"{inst}_{pin}"
-        d.lines.append(f"V{net} {net} 0 {pwl(pts)}")
+        d.lines.append(f"V{net} {net} 0 {ngspice.pwl(pts)}")
         nets[pin] = net
     for o in e["outputs"]:
         net = f"{inst}_{o}"
@@ -144,7 +140,7 @@ def add_arcs(d, cell, t):
                 if o not in nets:
                     nets[o] = f"{inst}_{o}"
                     d.lines.append(f"C{inst}_{o} {inst}_{o} 0 {VEC_LOAD:g}")
-            d.lines.append(f"Vin_{inst} {inst}_in 0 {pwl(ramp_points(t1, t2, v, t['slews'][0]))}")
+            d.lines.append(f"Vin_{inst} {inst}_in 0 {ngspice.pwl(ramp_points(t1, t2, v, t['slews'][0]))}")
             d.ramps.append((f"Vin_{inst}", t1, t2, v))
             d.lines.append(f"Cl_{inst} {inst}_out 0 {cl:.6g}")
             d.add(cell, inst, nets)

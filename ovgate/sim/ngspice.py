@@ -26,6 +26,11 @@ def header(section):
     return f".lib {paths.SPICE_LIB} {section}\n"
 
 
+def pwl(points):
+    """A SPICE PWL source value from (time, voltage) points."""
+    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
 def parse_results(out):
     rows = []
     for line in out.splitlines():

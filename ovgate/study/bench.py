@@ -39,10 +39,6 @@ def timing(vdd):
     return TIMING[min(TIMING, key=lambda v: abs(v - vdd))]
 
 
-def pwl(points):
-    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
-
-
 def pulses(v, edge, spans):
     """PWL points of a signal low except high over each (t_rise, t_fall) span."""
     pts = [(0, 0)]
@@ -72,7 +68,7 @@ class Deck:
         self.lines, self.saves, self.nodesets = [], [], []
 
     def source(self, name, pts):
-        self.lines.append(f"V{name} {name} 0 {pwl(pts)}")
+        self.lines.append(f"V{name} {name} 0 {ngspice.pwl(pts)}")
         return name
 
     def supply(self, name):
