@@ -3,6 +3,7 @@
 One study simulation (one ngspice session per corner, corners in parallel) is shared by
 all tests of a run, also across pytest-xdist workers (file lock + the run's id).
 """
+import os
 import re
 
 import pytest
@@ -19,7 +20,9 @@ SUPPLY_18 = [c for c in CORNERS if c.endswith("1v80")]
 
 @pytest.fixture(scope="session")
 def study():
-    return once_per_run("study", lambda: run.simulate(CORNERS))
+    # as many ngspice sessions at once as the test run has workers (pytest -n; one without it)
+    jobs = int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1"))
+    return once_per_run("study", lambda: run.simulate(CORNERS, jobs))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
