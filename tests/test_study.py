@@ -143,3 +143,13 @@ def test_late_data_step_resolves_the_overlap(study, corner):
     r = study[corner]
     late, ref = r["late"]["cf_nand_as_inv"]["rows"][0], r["overlap"]["cf_nand_as_inv"]
     assert late["q_during"] == pytest.approx(ref["q_during"], rel=0.05), (late, ref)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_each_session_has_its_own_folder(study, corner):
+    """One run folder a worker: each ngspice session of a corner ran in, and its waves came
+    from, build/study/<corner>/<session>/."""
+    wd = paths.BUILD / "study" / corner
+    for name in run.SESSIONS:
+        assert (wd / name / f"{name}.sp").exists() and (wd / name / ".spiceinit").exists(), name
+    assert {f.split("/")[0] for f in study[corner]["waves"]} == set(run.SESSIONS)

@@ -31,7 +31,8 @@ LATE_SHARE = 0.5           # the overlap is back once the cf keeper's charge is 
 
 
 class Waves:
-    """The wave files of one corner ({file: labels}), each loaded once when first asked for."""
+    """The wave files of one corner ({<session>/<file>: labels}, under the corner's folder wd),
+    each loaded once when first asked for."""
 
     def __init__(self, wd, files):
         self.wd, self.files, self.loaded = wd, files, {}

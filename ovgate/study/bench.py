@@ -1,8 +1,9 @@
 """The ngspice sessions of one corner holding every experiment of the keeper study.
 
 Three sessions per corner (chains, vectors and leakage, margins); each runs one circuit per
-bench, with its own sources, sourced one after another (Deck.session); waveforms go to
-<circuit>*.txt via wrdata and the analysis is done in Python (analyze.py). Timeline, with h
+bench, with its own sources, sourced one after another (Deck.session), each session in a folder
+of its own; waveforms go to <session>/<circuit>*.txt via wrdata and the analysis is done in
+Python (analyze.py). Timeline, with h
 the half clock period:
 - chains: 3 stages of each NOR at fan-out 3 (the paper's workload), a switching cycle
   (stage-1 A0 rises with CLK: data-to-clock skew 0) then a non-switching one, 0..5h;
@@ -278,7 +279,7 @@ class Deck:
         sessions = {"chains": self.session(chains), "vectors": self.session(vec),
                     "margin": self.session(margin)}
         meta = dict(corner=self.corner, vdd=v, temp=self.temp, timing=t, sweep=sweep,
-                    waves={f: labels for _, _, w in sessions.values() for f, labels in w.items()},
+                    waves={f"{n}/{f}": labels for n, (_, _, w) in sessions.items() for f, labels in w.items()},
                     patterns=vector_patterns(), slow_check=SLOW_CHECK,
                     keeper_l={k: r.keeper_l for k, r in self.roles.items()},
                     curve=[dict(j=j, lk=lk) for j, lk in curve_runs(self.curve)],

@@ -18,10 +18,11 @@ SESSIONS = ("margin", "chains", "vectors")     # per corner, longest first
 
 
 def session(corner, name, deck):
-    """One deck (and the circuits it sources) in build/study/<corner>/; returns (RESULT rows,
-    wall seconds)."""
+    """One deck (and the circuits it sources) in its own folder build/study/<corner>/<name>/
+    (each ngspice process writes its .spiceinit, deck, log and waves there alone); returns
+    (RESULT rows, wall seconds)."""
     t0 = time.time()
-    wd = paths.stage_dir("study", corner)
+    wd = paths.stage_dir("study", corner, name)
     deck, files = deck
     for f, text in files.items():
         (wd / f).write_text(text)
