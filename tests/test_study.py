@@ -6,16 +6,16 @@ all tests of a run, also across pytest-xdist workers (file lock + the run's id).
 import os
 import re
 
+import numpy as np
 import pytest
 
 from ovgate import paths
-from ovgate.study import bench, netinfo, report, run, variants
+from ovgate.study import analyze, bench, netinfo, report, run, variants
 
 from conftest import once_per_run
 
 # typical and the slow corner (ss_n40C: the slower ss at 0.5 V, reports/keeper_study.md)
 CORNERS = ("tt_025C_1v80", "ss_n40C_1v80", "tt_025C_0v50", "ss_n40C_0v50")
-SUPPLY_18 = [c for c in CORNERS if c.endswith("1v80")]
 
 
 @pytest.fixture(scope="session")
@@ -43,21 +43,43 @@ def test_margin_is_quasi_static(study, corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_contention_free_keeper_has_zero_overlap(study, corner):
+    """The request's pass mark, met with a clear margin: the keeper delivers into D less than
+    CONTENTION_MAX / CONTENTION_CLEAR of the charge the pull-down removes."""
     o = study[corner]["overlap"]["cf"]
-    assert run.overlap_free(study[corner], "cf"), f"cf overlap {o['t']:.3g} s, {o['q']:.3g} C at {corner}"
-    assert o["keeper_peak_ratio"] < 0.01
+    assert run.overlap_free(o), f"{corner}: {run.contention_text(o)}"
+    assert o["contention"] * analyze.CONTENTION_CLEAR < analyze.CONTENTION_MAX, f"{corner}: {run.contention_text(o)}"
 
 
-@pytest.mark.parametrize("corner", SUPPLY_18)
+@pytest.mark.parametrize("corner", CORNERS)
 def test_conventional_keeper_overlaps(study, corner):
     o = study[corner]["overlap"]["conv"]
-    assert not run.overlap_free(study[corner], "conv") and o["q"] > 0, o
+    assert o["contention"] > analyze.CONTENTION_CLEAR * analyze.CONTENTION_MAX, f"{corner}: {run.contention_text(o)}"
+    assert not run.overlap_free(o)
 
 
 @pytest.mark.damage("cf keeper's NAND replaced by an inverter", "keeper/pull-down overlap check")
-@pytest.mark.parametrize("corner", SUPPLY_18)
+@pytest.mark.parametrize("corner", CORNERS)
 def test_fault_nand_replaced_by_inverter_trips_overlap_check(study, corner):
-    assert not run.overlap_free(study[corner], "cf_nand_as_inv"), study[corner]["overlap"]["cf_nand_as_inv"]
+    """Caught at every corner, 0.5 V too, with a clear margin past the mark."""
+    o = study[corner]["overlap"]["cf_nand_as_inv"]
+    assert not run.overlap_free(o), f"{corner}: {run.contention_text(o)}"
+    assert o["contention"] > analyze.CONTENTION_CLEAR * analyze.CONTENTION_MAX, f"{corner}: {run.contention_text(o)}"
+    in_place = dict(study[corner], overlap=dict(study[corner]["overlap"], cf=o))    # the fault as the cf cell
+    assert any("contention-free keeper overlaps" in b for b in run.failures({corner: in_place}))
+
+
+@pytest.mark.parametrize("factor, free", [(0.99, True), (1.01, False)])
+def test_overlap_mark_just_past_its_limit(factor, free):
+    """Synthetic discharge: a keeper delivering just under (just over) CONTENTION_MAX of the
+    pull-down's charge passes (fails); the keeper's current once the discharge is over (here
+    a tenth of the pull-down's peak, as a keeper holding D) is no contention."""
+    t = np.linspace(0, 1e-9, 2001)
+    ipd = 1e-4 * np.exp(-((t - 3e-10) / 1e-10) ** 2)
+    hold = 1e-5 * np.exp(-((t - 8e-10) / 3e-11) ** 2)           # after the pull-down's 1 % point
+    w = dict(time=t, ipd_x=ipd, ikeep_x=-(factor * analyze.CONTENTION_MAX * ipd + hold))
+    o = analyze.overlap(w, "x", 0, 1e-9)
+    assert o["contention"] == pytest.approx(factor * analyze.CONTENTION_MAX, rel=1e-9)
+    assert run.overlap_free(o) is free
 
 
 @pytest.mark.damage("keeper shrunk below its margin (L 2.0 um)", "noise-margin test")
@@ -125,8 +147,8 @@ def test_late_data_overlap_zero_early_back_past_threshold(study, corner):
     # the keeper turns on before the overlap is back: it takes the NAND delay and then some
     assert 0 < r["late"]["cf"]["keeper_on"] < thr
     assert r["late"]["conv"]["keeper_on"] is None
-    if r["vdd"] > 1:       # at 1.8 V also by the 1 % overlap time of the skew-0 check
-        assert all(x["t"] > 0 for x in rows if x["skew"] > thr)
+    # past the threshold the contention-free keeper fails the zero-overlap mark, as the conventional one
+    assert all(not run.overlap_free(x) for x in rows if x["skew"] > thr)
 
 
 @pytest.mark.damage("cf keeper's NAND replaced by an inverter", "late-data check (no overlap with data on the clock edge)")
@@ -139,10 +161,11 @@ def test_fault_nand_replaced_by_inverter_trips_late_data_check(study, corner):
 @pytest.mark.parametrize("corner", CURVE)
 def test_late_data_step_resolves_the_overlap(study, corner):
     """The late-data bench runs at the vectors' step limit (h/10): its skew-0 cycle must read
-    the fault's overlap charge as the chains' bench (h/100) does, within 5 %."""
+    the fault's overlap charge and contention as the chains' bench (h/100) does, within 5 %."""
     r = study[corner]
     late, ref = r["late"]["cf_nand_as_inv"]["rows"][0], r["overlap"]["cf_nand_as_inv"]
-    assert late["q_during"] == pytest.approx(ref["q_during"], rel=0.05), (late, ref)
+    for k in ("q_during", "contention"):
+        assert late[k] == pytest.approx(ref[k], rel=0.05), (k, late, ref)
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -3,19 +3,24 @@
 Definitions (reports/keeper_study.md states them too):
 - noise margin: the tied-input voltage at which D first falls below 90 % of VDD in
   evaluation (the paper's criterion); 0 if D is already below it before the ramp starts;
-- overlap: over the switching evaluation of stage 1, the time (and the keeper's charge in
-  it) during which both the keeper's and the A0 pull-down's channel currents exceed 1 % of
-  the pull-down's peak; channel current = BSIM4 `id`, so displacement current is excluded;
-  `q_during`: the keeper's charge while the pull-down alone exceeds that mark (the late-data
-  sweep compares it between the versions);
+- overlap (contention), over the switching evaluation of stage 1: the discharge is the time
+  the A0 pull-down's channel current exceeds 1 % of its own peak; `q_during` is the keeper's
+  charge delivered into D in it, `q_pd` the charge the pull-down removes in it, and
+  `contention` = q_during / q_pd (channel current = BSIM4 `id`, so displacement current is
+  excluded). Both charges come from the same corner's currents, so the measure scales with
+  the corner: the pass mark (run.overlap_free) is contention < CONTENTION_MAX at every
+  corner. Kept for comparison, the old measure: the time (and the keeper's charge in it)
+  during which both channel currents exceed 1 % of the pull-down's peak, and the keeper's
+  peak over the pull-down's; at 0.5 V a fully-on keeper stays under that 1 % (its peak is
+  0.1 % of the pull-down's), so the time read 0 for the NAND-as-inverter fault too;
 - delay: CLK rise (50 %) to the stage-3 output rise (50 %), switching cycle;
 - energy per cycle: VPWR and CLK-pin energy of the 3 chain gates over evaluate + the
   precharge that follows, switching cycle (h..3h) and non-switching cycle (3h..5h);
 - leakage: VPWR current of one gate at `op`, per state of bench.LEAK_STATES;
 - curve: delay, energies and margins again for each keeper length of bench.CURVE_LK;
 - late data: the overlap of each late-data cycle, the data-to-Y delay, and the skew at which
-  the contention-free keeper's charge during the discharge reaches LATE_SHARE of the
-  conventional one's (interpolated between the skews of the sweep).
+  the contention-free keeper's contention reaches LATE_SHARE of the conventional one's
+  (interpolated between the skews of the sweep).
 """
 import numpy as np
 
@@ -23,11 +28,18 @@ from ..sim import vectors
 from ..tools import FlowError
 from . import bench, variants
 
-OVERLAP_FRACTION = 0.01
+OVERLAP_FRACTION = 0.01    # the discharge: the pull-down's current above this fraction of its peak
+# the zero-overlap pass mark: the keeper may deliver into D less than this fraction of the charge
+# the pull-down removes (it adds that fraction to the discharge). A keeper that is on during the
+# discharge (the conventional one, the NAND-as-inverter fault) delivers 1e-3 (0.5 V) to 5e-2
+# (1.8 V) of it, the contention-free keeper, off, 1e-12 to 2e-7 over the six corners
+# (reports/keeper_study.md): the mark sits in the gap, 50x or more from each side
+CONTENTION_MAX = 1e-5
+CONTENTION_CLEAR = 10      # the good cell and the fault must each stay this factor clear of the mark
 NM_FRACTION = 0.9          # D must stay above this fraction of VDD (10 % drop)
 SWING = 0.05               # vector outputs within 5 % of the rail: full swing
 SAMPLE = 0.05              # vectors sampled this fraction of h before each phase ends
-LATE_SHARE = 0.5           # the overlap is back once the cf keeper's charge is half the conv one's
+LATE_SHARE = 0.5           # the overlap is back once the cf keeper's contention is half the conv one's
 
 
 class Waves:
@@ -94,16 +106,19 @@ def window(w, t0, t1):
 
 
 def overlap(w, tag, t0, t1, skew=0.0):
+    """The keeper's contention with the pull-down over t0..t1 (the module's definitions)."""
     s = window(w, t0, t1)
     t, ik, ipd = s["time"], np.abs(s[f"ikeep_{tag}"]), np.abs(s[f"ipd_{tag}"])
     peak = ipd.max()
     th = OVERLAP_FRACTION * peak
     both = (ik > th) & (ipd > th)
     mid = both[1:] & both[:-1]               # intervals with both above at both ends
-    on = (ipd > th)[1:] & (ipd > th)[:-1]
+    on = (ipd > th)[1:] & (ipd > th)[:-1]    # the discharge
     q = 0.5 * (ik[1:] + ik[:-1]) * np.diff(t)
-    return dict(t=float(np.sum(np.diff(t)[mid])), q=float(np.sum(q[mid])), q_during=float(np.sum(q[on])),
-                keeper_peak_ratio=float(ik.max() / peak), pd_peak=float(peak), skew=skew)
+    q_pd = float(np.sum((0.5 * (ipd[1:] + ipd[:-1]) * np.diff(t))[on]))
+    q_during = float(np.sum(q[on]))
+    return dict(contention=q_during / q_pd, q_during=q_during, q_pd=q_pd, t=float(np.sum(np.diff(t)[mid])),
+                q=float(np.sum(q[mid])), keeper_peak_ratio=float(ik.max() / peak), pd_peak=float(peak), skew=skew)
 
 
 def late(w, tag, vdd, h, skews):
@@ -125,14 +140,19 @@ def late(w, tag, vdd, h, skews):
 
 
 def late_threshold(cf, conv):
-    """The least skew at which the cf keeper's charge during the discharge reaches LATE_SHARE
-    of the conventional one's (linear between the sweep's skews); None: never in the sweep."""
-    share = [a["q_during"] / b["q_during"] for a, b in zip(cf, conv)]
+    """The least skew at which the cf keeper's contention reaches LATE_SHARE of the
+    conventional one's (linear between the sweep's skews); None: never in the sweep."""
+    share = late_shares(cf, conv)
     for k in range(1, len(share)):
         if share[k] >= LATE_SHARE > share[k - 1]:
             s0, s1 = cf[k - 1]["skew"], cf[k]["skew"]
             return s0 + (s1 - s0) * (LATE_SHARE - share[k - 1]) / (share[k] - share[k - 1])
     return 0.0 if share[0] >= LATE_SHARE else None
+
+
+def late_shares(rows, conv):
+    """Per late-data skew: a version's contention over the conventional keeper's."""
+    return [a["contention"] / b["contention"] for a, b in zip(rows, conv)]
 
 
 def chain(w, key, vdd, h):

@@ -72,9 +72,15 @@ def margin_ok(r, key):
     return min(r["margin"][key], r["margin_slow"][key]) >= 0.1 * r["vdd"]
 
 
-def overlap_free(r, key):
-    """The overlap check of the contention-free keeper: no time with both currents above 1 %."""
-    return r["overlap"][key]["t"] == 0
+def overlap_free(o):
+    """The zero-overlap pass mark on an overlap figure (analyze.overlap): the keeper delivers
+    into D under CONTENTION_MAX of the charge the pull-down removes in the discharge."""
+    return o["contention"] < analyze.CONTENTION_MAX
+
+
+def contention_text(o):
+    return (f"keeper charge {o['q_during']:.3g} C = {o['contention']:.3g} of the pull-down's "
+            f"{o['q_pd']:.3g} C (mark {analyze.CONTENTION_MAX:g})")
 
 
 # a weaker keeper must lower the margin by more than this per step of the curve (its steps
@@ -98,7 +104,7 @@ def curve_failures(r, key):
         bad.append(f"{r['corner']}: {key} noise margin does not fall with a weaker keeper: "
                    + ", ".join(f"L {p['lk']:g} {p['margin'] * 1e3:.1f} mV" for p in pts))
     if key == "conv":
-        q = [p["overlap"]["q_during"] for p in pts]
+        q = [p["overlap"]["contention"] for p in pts]
         d = [p["delay"] for p in pts if p["lk"] <= r["keeper_l"][key]]
         if not all(a > b for a, b in zip(q, q[1:])):
             bad.append(f"{r['corner']}: conventional contention does not fall with a weaker keeper: {q}")
@@ -109,14 +115,13 @@ def curve_failures(r, key):
 
 def late_failures(r, key):
     """The late-data check of a contention-free keeper: no overlap with data on the clock edge
-    (the first skew: overlap time zero, keeper charge under 1 % of the conventional keeper's),
-    and the overlap back past the threshold (every later skew: charge at least LATE_SHARE of
-    the conventional one's)."""
+    (the first skew: the zero-overlap pass mark, overlap_free), and the overlap back past the
+    threshold (every later skew: contention at least LATE_SHARE of the conventional one's)."""
     rows, conv, bad = r["late"][key]["rows"], r["late"]["conv"]["rows"], []
-    share = [a["q_during"] / b["q_during"] for a, b in zip(rows, conv)]
-    if rows[0]["t"] > 0 or share[0] >= analyze.OVERLAP_FRACTION:
+    share = analyze.late_shares(rows, conv)
+    if not overlap_free(rows[0]):
         bad.append(f"{r['corner']}: {key} keeper overlaps the pull-down with data on the clock edge "
-                   f"({rows[0]['t']:.3g} s, {share[0]:.2g} of the conventional keeper's charge)")
+                   f"({contention_text(rows[0])})")
     thr = r["late_threshold"]
     if thr is None or any(s < analyze.LATE_SHARE for x, s in zip(rows, share) if x["skew"] > thr):
         bad.append(f"{r['corner']}: {key} keeper's overlap not back past the threshold {thr}")
@@ -125,9 +130,8 @@ def late_failures(r, key):
 
 def failures(results):
     """The study's pass marks that do not hold: 10 % VDD margin of both cells, a contention-free
-    keeper with zero overlap everywhere, a conventional one with positive overlap at 1.8 V
-    (at 0.5 V its current stays under the 1 % criterion, see the report), vectors; at the
-    curve's corners the monotone curve and the late-data check."""
+    keeper with zero overlap (overlap_free) everywhere, a conventional one past the same mark
+    everywhere, vectors; at the curve's corners the monotone curve and the late-data check."""
     bad = []
     for c, r in results.items():
         for k in variants.CELLS:
@@ -135,10 +139,10 @@ def failures(results):
                 bad.append(f"{c}: {k} noise margin {r['margin'][k] * 1e3:.1f} mV < 10 % of VDD")
             if not r["vectors"][k]["ok"]:
                 bad.append(f"{c}: {k} vectors: {r['vectors'][k]['fails'][0]}")
-        if not overlap_free(r, "cf"):
-            bad.append(f"{c}: contention-free keeper overlaps the pull-down for {r['overlap']['cf']['t']:.3g} s")
-        if r["vdd"] > 1 and overlap_free(r, "conv"):
-            bad.append(f"{c}: conventional keeper shows no overlap")
+        if not overlap_free(r["overlap"]["cf"]):
+            bad.append(f"{c}: contention-free keeper overlaps the pull-down: {contention_text(r['overlap']['cf'])}")
+        if overlap_free(r["overlap"]["conv"]):
+            bad.append(f"{c}: conventional keeper shows no overlap: {contention_text(r['overlap']['conv'])}")
         if r.get("curve"):
             bad += curve_failures(r, "conv") + curve_failures(r, "cf") + late_failures(r, "cf")
     return bad
