@@ -14,7 +14,12 @@ from . import analyze, bench, run, variants  # noqa: E402
 NAMES = {"conv": "conventional", "cf": "contention-free", "conv_weak": "conv, keeper L=2.0 (fault)",
          "cf_weak": "cf, keeper L=2.0 (fault)", "cf_nand_as_inv": "cf, NAND->inverter (fault)"}
 SLOW_05 = ("ss_n40C_0v50", "ss_100C_0v50")
-LATE_LABEL = f"cf keeper charge {analyze.LATE_SHARE:.0%} of conv"
+LATE_LABEL = f"cf contention {100 * analyze.LATE_SHARE:g} % of conv"
+
+
+def times(x):
+    """A factor to 3 digits, as '230x' or '4,240x'."""
+    return f"{float(f'{x:.3g}'):,.0f}x" if x >= 100 else f"{x:.3g}x"
 
 
 def si(x, unit):
@@ -72,8 +77,12 @@ def plot_margins(corners, out):
 
 
 def plot_overlap(corners, out):
-    fig, axs = plt.subplots(1, len(corners), figsize=(4.2 * len(corners), 3.6))
-    for ax, c in zip(np.atleast_1d(axs), corners):
+    """Top: the keeper and pull-down channel currents of the three versions in the switching
+    evaluation; bottom: the keeper's charge delivered into D so far during the discharge, over
+    all the charge the pull-down removes in it (its end value is the contention), against the
+    zero-overlap mark."""
+    fig, axs = plt.subplots(2, len(corners), figsize=(4.2 * len(corners), 7), squeeze=False)
+    for i, c in enumerate(corners):
         r = analyze_meta(c)
         h = r["timing"]["half"]
         W = waves(c)
@@ -83,13 +92,22 @@ def plot_overlap(corners, out):
         t_end = 3 * (w["time"][ipd > analyze.OVERLAP_FRACTION * ipd.max()][-1] - h)
         for key, col in (("conv", "C0"), ("cf", "C1"), ("cf_nand_as_inv", "C3")):
             w = analyze.window(W(f"ipd_{key}"), h, h + t_end)
-            t = (w["time"] - h) * 1e9
-            ax.plot(t, np.abs(w[f"ipd_{key}"]), color=col, lw=0.8, label=f"pull-down, {NAMES[key]}")
-            ax.plot(t, np.abs(w[f"ikeep_{key}"]), color=col, ls="--", label=f"keeper, {NAMES[key]}")
-        ax.axhline(analyze.OVERLAP_FRACTION * ipd.max(), color="k", lw=0.5)
-        ax.set(title=f"{c} (skew 0)", xlabel="time after CLK edge start (ns)", ylabel="|channel current| (A)",
-               yscale="log", ylim=(1e-7 * ipd.max(), 2 * ipd.max()))
-    np.atleast_1d(axs)[0].legend(fontsize=6)
+            t, ik, ip = (w["time"] - h) * 1e9, np.abs(w[f"ikeep_{key}"]), np.abs(w[f"ipd_{key}"])
+            axs[0, i].plot(t, ip, color=col, lw=0.8, label=f"pull-down, {NAMES[key]}")
+            axs[0, i].plot(t, ik, color=col, ls="--", label=f"keeper, {NAMES[key]}")
+            o = r["overlap"][key]
+            on = ip > analyze.OVERLAP_FRACTION * o["pd_peak"]
+            q = np.concatenate([[0], np.cumsum(0.5 * (ik[1:] + ik[:-1]) * np.diff(w["time"]) * (on[1:] & on[:-1]))])
+            axs[1, i].plot(t, q / o["q_pd"], color=col, ls=":" if key == "conv" else "-",
+                           label=f"{NAMES[key]}: {o['contention']:.2g}")
+        axs[0, i].axhline(analyze.OVERLAP_FRACTION * ipd.max(), color="k", lw=0.5, label="old mark: 1 % of pull-down peak")
+        axs[0, i].set(title=f"{c} (skew 0)", ylabel="|channel current| (A)", yscale="log",
+                      ylim=(1e-14 * ipd.max(), 3 * ipd.max()))
+        axs[1, i].axhline(analyze.CONTENTION_MAX, color="k", lw=0.6, label=f"zero-overlap mark {analyze.CONTENTION_MAX:g}")
+        axs[1, i].set(xlabel="time after CLK edge start (ns)", yscale="log", ylim=(1e-14, 1),
+                      ylabel="keeper charge in the discharge / pull-down's")
+        axs[1, i].legend(fontsize=6, loc="lower right")
+    axs[0, 0].legend(fontsize=6)
     fig.tight_layout()
     fig.savefig(out, dpi=120)
     plt.close(fig)
@@ -170,14 +188,15 @@ def plot_late(results, out):
         unit, scale = ("ps", 1e12) if r["vdd"] > 1 else ("ns", 1e9)
         for key, col, ls in (("conv", "C0", "-"), ("cf", "C1", "-"), ("cf_nand_as_inv", "C3", ":")):
             rows = r["late"][key]["rows"]
-            ax.plot([x["skew"] * scale for x in rows], [x["q_during"] for x in rows], "o", ls=ls, color=col,
+            ax.plot([x["skew"] * scale for x in rows], [x["contention"] for x in rows], "o", ls=ls, color=col,
                     label=NAMES[key])
+        ax.axhline(analyze.CONTENTION_MAX, color="k", lw=0.6, ls=":", label="zero-overlap mark")
         if r["late"]["cf"]["keeper_on"] is not None:
             ax.axvline(r["late"]["cf"]["keeper_on"] * scale, color="C1", lw=0.6, ls="--", label="cf keeper on (K at VDD/2)")
         if r["late_threshold"] is not None:
             ax.axvline(r["late_threshold"] * scale, color="k", lw=0.6, label=f"threshold ({LATE_LABEL})")
         ax.set(title=f"{c}: late data, one stage at FO3", xlabel=f"data after CLK ({unit})",
-               ylabel="keeper charge during the discharge (C)", yscale="log")
+               ylabel="contention (keeper charge / pull-down's)", yscale="log")
         ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=120)
@@ -195,8 +214,8 @@ def curve_section(results):
          "drain area as extracted, `alterparam` + `reset` in each chain's circuit), and the margin bench "
          f"of each length; the {dnor8.LK} um row is the library cells'. Noise margin at the ramp (the "
          f"{bench.SLOW_CHECK}x slower ramp moves it by {slow * 1e3:.1f} mV at most). Contention = the keeper's "
-         "charge while the stage-1 "
-         "pull-down conducts (above 1 % of its peak), skew 0. Plot: `build/study/keeper_curve.png`.", ""]
+         "charge over the pull-down's in the stage-1 discharge, skew 0 (as in the overlap table). "
+         "Plot: `build/study/keeper_curve.png`.", ""]
     for c in curve(results, "conv"):
         vdd = results[c]["vdd"]
         conv, cf = curve(results, "conv")[c], curve(results, "cf")[c]
@@ -209,7 +228,7 @@ def curve_section(results):
                      f"({100 * a['margin'] / vdd:.1f} %) | {si(a['delay'], 's')} | {si(b['delay'], 's')} | "
                      f"{b['delay'] / a['delay']:.3f} | {si(a['energy_switching'], 'J')} / {si(b['energy_switching'], 'J')} | "
                      f"{si(a['energy_idle'], 'J')} / {si(b['energy_idle'], 'J')} | "
-                     f"{si(a['overlap']['q_during'], 'C')} / {si(b['overlap']['q_during'], 'C')} | "
+                     f"{a['overlap']['contention']:.2g} / {b['overlap']['contention']:.2g} | "
                      f"{a['overlap']['keeper_peak_ratio']:.2g} |")
         eq = at_equal_margin(results, c)
         gain = [1 - d_cf / d_conv for _, _, d_conv, d_cf in eq]
@@ -235,6 +254,17 @@ def curve_section(results):
                   f"{si(at[0], 's')}, contention-free {si(at[1], 's')} ({100 * (1 - at[1] / at[0]):.1f} % faster).", ""]
         else:
             L += [f"Every length holds more than 10 % of VDD here (the weakest {100 * conv[-1]['margin'] / vdd:.1f} %).", ""]
+        over = [(a, b) for a, b in zip(conv, cf) if not run.overlap_free(b["overlap"])]
+        L += [f"Zero-overlap mark ({analyze.CONTENTION_MAX:g}) along the curve: the contention-free keeper "
+              + ("meets it at every length" if not over else
+                 "exceeds it at L = " + ", ".join(f"{b['lk']:g} um ({b['overlap']['contention']:.2g}, "
+                                                 f"{times(a['overlap']['contention'] / b['overlap']['contention'])} "
+                                                 "below the conventional keeper's)" for a, b in over)
+                 + ": the NAND output dips at the CLK edge before D falls, and a keeper that strong "
+                 "conducts a little in the dip")
+              + f"; the weakest conventional keeper (L = {conv[-1]['lk']:g} um) reads "
+              f"{conv[-1]['overlap']['contention']:.2g}, {times(conv[-1]['overlap']['contention'] / analyze.CONTENTION_MAX)} "
+              "past the mark.", ""]
     faults = {c: [p for p in r["curve"] if p["key"] == variants.SWEPT_FAULT] for c, r in results.items() if r.get("curve")}
     L += ["Planted fault: the conventional cell's copy with the length parameter on the precharge pfet "
           "instead of the keeper; its margins over the same lengths, "
@@ -267,41 +297,101 @@ def late_section(results):
          "One stage of each version at fan-out 3 (conventional loads), on a clock of its own; in cycle k "
          "the data (A0) rises the k-th skew of the table after the CLK edge starts, with the same ramp, and falls with "
          "CLK. The contention-free keeper turns on one NAND delay after CLK if D is still high; data "
-         "arriving later discharges D against it. Per skew: overlap time (both channel currents above "
-         "1 % of the pull-down's peak, as above), the keeper's charge while the pull-down conducts, and "
-         "data-to-Y delay (50 %). Threshold: the skew at which the contention-free keeper's charge "
-         f"reaches {analyze.LATE_SHARE:.0%} of the conventional's (linear between the skews). The "
+         "arriving later discharges D against it. Per skew: the contention (the keeper's charge over "
+         "the pull-down's in the discharge, as in the overlap table; **over** = past the zero-overlap "
+         "mark) and the data-to-Y delay (50 %). Threshold: the skew at which the contention-free "
+         f"keeper's contention reaches {100 * analyze.LATE_SHARE:g} % of the conventional's (linear "
+         "between the skews). The "
          "NAND-as-inverter fault runs beside them. Plot: `build/study/late_data.png`.", ""]
     for c in corners:
         r = results[c]
         conv, cf, bad = (r["late"][k]["rows"] for k in ("conv", "cf", "cf_nand_as_inv"))
-        L += [f"{c}:", "", "| data after CLK | conv: overlap, keeper charge, delay | cf: overlap, keeper charge, "
-              "delay | cf charge / conv | fault: overlap, keeper charge |", "|---|---|---|---|---|"]
-        for a, b, f in zip(conv, cf, bad):
-            L.append(f"| {si(a['skew'], 's')} | {si(a['t'], 's')}, {si(a['q_during'], 'C')}, {si(a['delay'], 's')} | "
-                     f"{si(b['t'], 's')}, {si(b['q_during'], 'C')}, {si(b['delay'], 's')} | "
-                     f"{b['q_during'] / a['q_during']:.2g} | {si(f['t'], 's')}, {si(f['q_during'], 'C')} |")
+        L += [f"{c}:", "", "| data after CLK | conv: contention, delay | cf: contention, delay | cf / conv "
+              "| fault: contention |", "|---|---|---|---|---|"]
+        for a, b, f, x in zip(conv, cf, bad, analyze.late_shares(cf, conv)):
+            L.append(f"| {si(a['skew'], 's')} | {a['contention']:.2g}, {si(a['delay'], 's')} | "
+                     f"{b['contention']:.2g}{'' if run.overlap_free(b) else ' **over**'}, "
+                     f"{si(b['delay'], 's')} | {x:.2g} | {f['contention']:.2g} |")
         on, thr = r["late"]["cf"]["keeper_on"], r["late_threshold"]
-        first = next((b["skew"] for b in cf if b["t"] > 0), None)
+        first = next((b["skew"] for b in cf if not run.overlap_free(b)), None)
         stage = r["chain"]["cf"]["stage_delays"]
         L += ["", f"The contention-free keeper's gate (the NAND output) crosses VDD/2 "
               f"{si(on, 's') if on is not None else 'never'} after the CLK edge starts; the overlap is back "
               f"({LATE_LABEL}) for data {si(thr, 's') if thr is not None else 'never, in the sweep,'} after "
-              f"the CLK edge starts" + (f", and the 1 % overlap time is non-zero from {si(first, 's')}" if first is not None
-                                       else "; the 1 % overlap time stays zero for both versions (the keeper's "
-                                       "current stays under 1 % of the pull-down's)") +
+              f"the CLK edge starts, and its contention is over the zero-overlap mark "
+              f"({analyze.CONTENTION_MAX:g}) from data {si(first, 's') if first is not None else 'never'} after it" +
               f". In the library chain stage 2 gets its data {si(stage[0], 's')} after CLK (50 %) and stage 3 "
               f"{si(stage[1], 's')}: " + ("both past" if thr is not None and stage[0] > thr else
                                           "stage 3 past" if thr is not None and stage[1] > thr else "before") +
               " the threshold. The NAND-as-inverter fault overlaps at every skew, as the conventional "
-              f"keeper does; at skew 0 it reads {si(bad[0]['q_during'], 'C')} of keeper charge here (step "
-              f"limit h/{bench.VEC_POINTS}), {si(r['overlap']['cf_nand_as_inv']['q_during'], 'C')} in its "
+              f"keeper does; at skew 0 it reads a contention of {bad[0]['contention']:.3g} here (step "
+              f"limit h/{bench.VEC_POINTS}), {r['overlap']['cf_nand_as_inv']['contention']:.3g} in its "
               f"bench of the overlap table (h/{bench.CHAIN_POINTS}).", ""]
     L += ["So the contention-free keeper protects only data that arrives within about a NAND delay of "
           "the clock edge, as the paper says in words (it delays the clock by two inverters between "
           "stages and never lets it arrive after the data). With one clock for the whole chain, as "
           "here, the later stages get their data past the threshold and lose part of the advantage "
           "(the curve above: the contention-free chain's delay follows the keeper too).", ""]
+    return L
+
+
+def overlap_section(results, corners):
+    mark, clear = analyze.CONTENTION_MAX, analyze.CONTENTION_CLEAR
+    keys = ("cf", "conv", "cf_nand_as_inv")
+    L = ["## Overlap current (discharging evaluation, stage 1 of each chain)", "",
+         "Channel currents (`@m.<path>[id]` of the BSIM4 device: conduction only, no "
+         "displacement current) of the keeper and the A0 pull-down. Data-to-clock skew **0**: A0 "
+         "rises with the CLK edge (same ramp). The paper's contention is the keeper's current "
+         "flowing into D while the pull-down discharges it, so: **discharge** = the time the "
+         f"pull-down's current exceeds {100 * analyze.OVERLAP_FRACTION:g} % of its own peak; **contention** = "
+         "the keeper's charge delivered into D in the discharge over the charge the pull-down "
+         "removes in it. Both charges are the corner's own, so the measure scales with the "
+         f"corner's currents. Pass mark (the request's zero overlap): contention < **{mark:g}** for "
+         "the contention-free cell, i.e. the keeper adds under that fraction to the charge the "
+         "pull-down must move (and so to the discharge time); the conventional cell and the "
+         f"NAND-as-inverter fault must exceed it; the tests ask each to stay {clear:g}x clear of the "
+         "mark. (In the chains, stages 2 and 3 see their data one and two stage delays after the "
+         "common clock edge; the overlap figures are stage 1's.) Plot: "
+         "`build/study/overlap_current.png` (top: the currents; bottom: the keeper's charge so far "
+         "in the discharge over the pull-down's, against the mark).", "",
+         "Per version: contention (keeper charge / pull-down charge in the discharge), **over** = "
+         "past the mark; then how far the good cell sits below the mark and the fault above it; "
+         "then the old measure.", "",
+         "| corner | " + " | ".join(NAMES[k] for k in keys)
+         + " | cf below, fault above the mark | old: 1 % overlap time cf / conv / fault "
+         "| old: keeper peak / pull-down peak cf / conv / fault |", "|---|" + "---|" * (len(keys) + 3)]
+    for c in corners:
+        o = results[c]["overlap"]
+        L.append(f"| {c} | " + " | ".join(
+            f"{o[k]['contention']:.2g}{'' if run.overlap_free(o[k]) else ' **over**'} "
+            f"({si(o[k]['q_during'], 'C')} / {si(o[k]['q_pd'], 'C')})" for k in keys)
+            + f" | {times(mark / o['cf']['contention'])}, {times(o['cf_nand_as_inv']['contention'] / mark)} | "
+            + " / ".join(si(o[k]["t"], "s") for k in keys) + " | "
+            + " / ".join(f"{o[k]['keeper_peak_ratio']:.2g}" for k in keys) + " |")
+    low = [c for c in corners if results[c]["vdd"] < 1]
+    fault = {c: results[c]["overlap"]["cf_nand_as_inv"] for c in corners}
+    good = max(results[c]["overlap"]["cf"]["contention"] for c in corners)
+    bad = min(f["contention"] for f in fault.values())
+    L += ["", f"Across the corners the contention-free keeper delivers at most {good:.2g} of the "
+          f"pull-down's charge and the fault at least {bad:.2g}: the mark {mark:g} sits "
+          f"{times(mark / good)} above the one and {times(bad / mark)} below the other (the gap's "
+          f"geometric middle: {np.sqrt(good * bad):.2g}). The conventional cell reads as the fault "
+          "does: the fault is its keeper drive in the contention-free cell's layout.", ""]
+    if low:
+        L += ["Why the old measure (time with both currents above 1 % of the pull-down's peak) "
+              "read zero for the fault at 0.5 V: the fault's keeper is fully on from the CLK edge "
+              "(its gate, the inverter of the precharged D, is low) until D has fallen, but its peak "
+              "is only " + ", ".join(f"{fault[c]['keeper_peak_ratio']:.2g} ({c})" for c in low)
+              + " of the pull-down's (" + ", ".join(f"{fault[c]['keeper_peak_ratio']:.2g} at {c}"
+                                                    for c in corners if c not in low) + "). "
+              "At 0.5 V both devices are below threshold, the keeper (a regular-Vt pfet_01v8, drawn "
+              f"{dnor8.LK} um long to hold D against the lvt leakage at the cold corner) much deeper "
+              "than the lvt pull-down, so a level fixed at 1 % of the pull-down's peak lies above "
+              "anything the keeper can give, on or off, and the check could not fail. The charge share "
+              "has no such level: it counts whatever the keeper delivers while the pull-down "
+              "discharges D, "
+              + ", ".join(f"{fault[c]['contention']:.2g} for the fault at {c} ({si(fault[c]['q_during'], 'C')})"
+                          for c in low) + ", and the contention-free keeper, off, stays far below.", ""]
     return L
 
 
@@ -382,25 +472,7 @@ def write(results):
           f"headroom covers neighbours and wiring the cell alone does not see. The shrunk keeper "
           f"(L = {variants.WEAK_LK} um, planted fault) fails the 10 % test on its extracted layout.", ""]
 
-    # overlap
-    L += ["## Overlap current (discharging evaluation, stage 1 of each chain)", "",
-          "Channel currents (`@m.<path>[id]` of the BSIM4 device: conduction only, no "
-          "displacement current) of the keeper and the A0 pull-down. Data-to-clock skew **0**: A0 "
-          "rises with the CLK edge (same ramp). Overlap = time (and keeper charge) during which "
-          "both exceed 1 % of the pull-down's peak. Pass mark: cf zero, conventional positive. "
-          "(In the chains, stages 2 and 3 see their data one and two stage delays after the common "
-          "clock edge; the overlap figures are stage 1's.)", "",
-          "| corner | version | overlap time | keeper charge in overlap | keeper peak / pull-down peak |",
-          "|---|---|---|---|---|"]
-    for c in corners:
-        for k in ("conv", "cf", "cf_nand_as_inv"):
-            o = results[c]["overlap"][k]
-            L.append(f"| {c} | {NAMES[k]} | {si(o['t'], 's')} | {si(o['q'], 'C')} | "
-                     f"{o['keeper_peak_ratio']:.2g} |")
-    L += ["", "At 0.5 V the conventional keeper conducts too (its peak is given), but below the 1 % "
-          "criterion: the keeper sized for the cold leakage is tiny beside the lvt pull-down, so the "
-          "overlap check (and the NAND-as-inverter fault) is decided at 1.8 V, where it is positive "
-          "for the conventional keeper and exactly zero for the contention-free one.", ""]
+    L += overlap_section(results, corners)
 
     # delay and energy
     L += ["## 3-stage chain at fan-out 3: delay and energy", "",

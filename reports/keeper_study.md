@@ -49,30 +49,22 @@ On the extracted layouts (drain junctions smaller than the schematic's default a
 
 ## Overlap current (discharging evaluation, stage 1 of each chain)
 
-Channel currents (`@m.<path>[id]` of the BSIM4 device: conduction only, no displacement current) of the keeper and the A0 pull-down. Data-to-clock skew **0**: A0 rises with the CLK edge (same ramp). Overlap = time (and keeper charge) during which both exceed 1 % of the pull-down's peak. Pass mark: cf zero, conventional positive. (In the chains, stages 2 and 3 see their data one and two stage delays after the common clock edge; the overlap figures are stage 1's.)
+Channel currents (`@m.<path>[id]` of the BSIM4 device: conduction only, no displacement current) of the keeper and the A0 pull-down. Data-to-clock skew **0**: A0 rises with the CLK edge (same ramp). The paper's contention is the keeper's current flowing into D while the pull-down discharges it, so: **discharge** = the time the pull-down's current exceeds 1 % of its own peak; **contention** = the keeper's charge delivered into D in the discharge over the charge the pull-down removes in it. Both charges are the corner's own, so the measure scales with the corner's currents. Pass mark (the request's zero overlap): contention < **1e-05** for the contention-free cell, i.e. the keeper adds under that fraction to the charge the pull-down must move (and so to the discharge time); the conventional cell and the NAND-as-inverter fault must exceed it; the tests ask each to stay 10x clear of the mark. (In the chains, stages 2 and 3 see their data one and two stage delays after the common clock edge; the overlap figures are stage 1's.) Plot: `build/study/overlap_current.png` (top: the currents; bottom: the keeper's charge so far in the discharge over the pull-down's, against the mark).
 
-| corner | version | overlap time | keeper charge in overlap | keeper peak / pull-down peak |
-|---|---|---|---|---|
-| tt_025C_1v80 | conventional | 101 ps | 1.04 fC | 0.034 |
-| tt_025C_1v80 | contention-free | 0 fs | 0 fC | 1e-07 |
-| tt_025C_1v80 | cf, NAND->inverter (fault) | 101 ps | 1.04 fC | 0.034 |
-| tt_025C_0v50 | conventional | 0 fs | 0 fC | 0.0012 |
-| tt_025C_0v50 | contention-free | 0 fs | 0 fC | 2.6e-10 |
-| tt_025C_0v50 | cf, NAND->inverter (fault) | 0 fs | 0 fC | 0.0012 |
-| ss_n40C_0v50 | conventional | 0 fs | 0 fC | 0.0015 |
-| ss_n40C_0v50 | contention-free | 0 fs | 0 fC | 7.1e-13 |
-| ss_n40C_0v50 | cf, NAND->inverter (fault) | 0 fs | 0 fC | 0.0015 |
-| ss_100C_0v50 | conventional | 0 fs | 0 fC | 0.0093 |
-| ss_100C_0v50 | contention-free | 0 fs | 0 fC | 9.7e-08 |
-| ss_100C_0v50 | cf, NAND->inverter (fault) | 0 fs | 0 fC | 0.0093 |
-| ss_n40C_1v80 | conventional | 119 ps | 1.25 fC | 0.037 |
-| ss_n40C_1v80 | contention-free | 0 fs | 0 fC | 6.7e-11 |
-| ss_n40C_1v80 | cf, NAND->inverter (fault) | 119 ps | 1.25 fC | 0.037 |
-| ss_100C_1v80 | conventional | 134 ps | 1.11 fC | 0.036 |
-| ss_100C_1v80 | contention-free | 0 fs | 0 fC | 3.9e-07 |
-| ss_100C_1v80 | cf, NAND->inverter (fault) | 134 ps | 1.11 fC | 0.036 |
+Per version: contention (keeper charge / pull-down charge in the discharge), **over** = past the mark; then how far the good cell sits below the mark and the fault above it; then the old measure.
 
-At 0.5 V the conventional keeper conducts too (its peak is given), but below the 1 % criterion: the keeper sized for the cold leakage is tiny beside the lvt pull-down, so the overlap check (and the NAND-as-inverter fault) is decided at 1.8 V, where it is positive for the conventional keeper and exactly zero for the contention-free one.
+| corner | contention-free | conventional | cf, NAND->inverter (fault) | cf below, fault above the mark | old: 1 % overlap time cf / conv / fault | old: keeper peak / pull-down peak cf / conv / fault |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 4.4e-08 (1.01e-06 fC / 23.1 fC) | 0.042 **over** (1.15 fC / 27.1 fC) | 0.042 **over** (1.15 fC / 27 fC) | 230x, 4,230x | 0 fs / 101 ps / 101 ps | 1e-07 / 0.034 / 0.034 |
+| tt_025C_0v50 | 2.7e-10 (1.6e-09 fC / 5.92 fC) | 0.001 **over** (0.00651 fC / 6.2 fC) | 0.001 **over** (0.00651 fC / 6.2 fC) | 37,100x, 105x | 0 fs / 0 fs / 0 fs | 2.6e-10 / 0.0012 / 0.0012 |
+| ss_n40C_0v50 | 1e-12 (6.24e-12 fC / 6.1 fC) | 0.0014 **over** (0.00864 fC / 6.18 fC) | 0.0014 **over** (0.00864 fC / 6.18 fC) | 9,770,000x, 140x | 0 fs / 0 fs / 0 fs | 7.1e-13 / 0.0015 / 0.0015 |
+| ss_100C_0v50 | 1.1e-07 (6.6e-07 fC / 6.23 fC) | 0.0069 **over** (0.0453 fC / 6.58 fC) | 0.0069 **over** (0.0453 fC / 6.58 fC) | 94.4x, 688x | 0 fs / 0 fs / 0 fs | 9.7e-08 / 0.0093 / 0.0093 |
+| ss_n40C_1v80 | 2.3e-11 (5.31e-10 fC / 23 fC) | 0.051 **over** (1.37 fC / 26.9 fC) | 0.051 **over** (1.37 fC / 26.9 fC) | 432,000x, 5,090x | 0 fs / 119 ps / 119 ps | 6.7e-11 / 0.037 / 0.037 |
+| ss_100C_1v80 | 1.9e-07 (4.51e-06 fC / 23.7 fC) | 0.043 **over** (1.2 fC / 28 fC) | 0.043 **over** (1.2 fC / 27.9 fC) | 52.6x, 4,300x | 0 fs / 134 ps / 134 ps | 3.9e-07 / 0.036 / 0.036 |
+
+Across the corners the contention-free keeper delivers at most 1.9e-07 of the pull-down's charge and the fault at least 0.001: the mark 1e-05 sits 52.6x above the one and 105x below the other (the gap's geometric middle: 1.4e-05). The conventional cell reads as the fault does: the fault is its keeper drive in the contention-free cell's layout.
+
+Why the old measure (time with both currents above 1 % of the pull-down's peak) read zero for the fault at 0.5 V: the fault's keeper is fully on from the CLK edge (its gate, the inverter of the precharged D, is low) until D has fallen, but its peak is only 0.0012 (tt_025C_0v50), 0.0015 (ss_n40C_0v50), 0.0093 (ss_100C_0v50) of the pull-down's (0.034 at tt_025C_1v80, 0.037 at ss_n40C_1v80, 0.036 at ss_100C_1v80). At 0.5 V both devices are below threshold, the keeper (a regular-Vt pfet_01v8, drawn 1.2 um long to hold D against the lvt leakage at the cold corner) much deeper than the lvt pull-down, so a level fixed at 1 % of the pull-down's peak lies above anything the keeper can give, on or off, and the check could not fail. The charge share has no such level: it counts whatever the keeper delivers while the pull-down discharges D, 0.001 for the fault at tt_025C_0v50 (0.00651 fC), 0.0014 for the fault at ss_n40C_0v50 (0.00864 fC), 0.0069 for the fault at ss_100C_0v50 (0.0453 fC), and the contention-free keeper, off, stays far below.
 
 ## 3-stage chain at fan-out 3: delay and energy
 
@@ -116,35 +108,39 @@ States: pre = CLK low, inputs low; hold = CLK high, inputs low (D kept high); ev
 
 ## Keeper-strength curve: delay and energy at equal noise margin
 
-Every gate of both chains (the three stages and their loads) with its keeper length set to each of 0.15, 0.3, 0.6, 1.2, 2 um (W 0.42 um as drawn), in a copy of the extracted netlist whose keeper length is a parameter (`variants.swept`: every parasitic and drain area as extracted, `alterparam` + `reset` in each chain's circuit), and the margin bench of each length; the 1.2 um row is the library cells'. Noise margin at the ramp (the 10x slower ramp moves it by 0.2 mV at most). Contention = the keeper's charge while the stage-1 pull-down conducts (above 1 % of its peak), skew 0. Plot: `build/study/keeper_curve.png`.
+Every gate of both chains (the three stages and their loads) with its keeper length set to each of 0.15, 0.3, 0.6, 1.2, 2 um (W 0.42 um as drawn), in a copy of the extracted netlist whose keeper length is a parameter (`variants.swept`: every parasitic and drain area as extracted, `alterparam` + `reset` in each chain's circuit), and the margin bench of each length; the 1.2 um row is the library cells'. Noise margin at the ramp (the 10x slower ramp moves it by 0.2 mV at most). Contention = the keeper's charge over the pull-down's in the stage-1 discharge, skew 0 (as in the overlap table). Plot: `build/study/keeper_curve.png`.
 
 tt_025C_1v80:
 
 | L (um) | noise margin conv / cf | delay conv | delay cf | cf / conv | energy switching conv / cf | energy idle conv / cf | contention conv / cf | conv keeper peak / pull-down peak |
 |---|---|---|---|---|---|---|---|---|
-| 0.15 | 574.8 / 574.8 mV (31.9 %) | 290 ps | 279 ps | 0.961 | 371 fJ / 358 fJ | 0.786 fJ / 51 fJ | 5.77 fC / 0.00815 fC | 0.18 |
-| 0.3 | 553.1 / 553.1 mV (30.7 %) | 278 ps | 268 ps | 0.965 | 360 fJ / 348 fJ | 0.813 fJ / 54.2 fJ | 3.1 fC / 0.000262 fC | 0.1 |
-| 0.6 | 530.5 / 530.5 mV (29.5 %) | 273 ps | 261 ps | 0.959 | 361 fJ / 345 fJ | 0.8 fJ / 59.4 fJ | 1.87 fC / 1.7e-05 fC | 0.062 |
-| 1.2 | 503.6 / 503.6 mV (28.0 %) | 271 ps | 255 ps | 0.942 | 372 fJ / 347 fJ | 0.82 fJ / 71 fJ | 1.15 fC / 1.01e-06 fC | 0.034 |
-| 2 | 483.1 / 483.1 mV (26.8 %) | 273 ps | 251 ps | 0.921 | 392 fJ / 351 fJ | 0.819 fJ / 85.8 fJ | 0.828 fC / 4.58e-08 fC | 0.022 |
+| 0.15 | 574.8 / 574.8 mV (31.9 %) | 290 ps | 279 ps | 0.961 | 371 fJ / 358 fJ | 0.786 fJ / 51 fJ | 0.19 / 0.00035 | 0.18 |
+| 0.3 | 553.1 / 553.1 mV (30.7 %) | 278 ps | 268 ps | 0.965 | 360 fJ / 348 fJ | 0.813 fJ / 54.2 fJ | 0.11 / 1.1e-05 | 0.1 |
+| 0.6 | 530.5 / 530.5 mV (29.5 %) | 273 ps | 261 ps | 0.959 | 361 fJ / 345 fJ | 0.8 fJ / 59.4 fJ | 0.07 / 7.3e-07 | 0.062 |
+| 1.2 | 503.6 / 503.6 mV (28.0 %) | 271 ps | 255 ps | 0.942 | 372 fJ / 347 fJ | 0.82 fJ / 71 fJ | 0.042 / 4.4e-08 | 0.034 |
+| 2 | 483.1 / 483.1 mV (26.8 %) | 273 ps | 251 ps | 0.921 | 392 fJ / 351 fJ | 0.819 fJ / 85.8 fJ | 0.03 / 2e-09 | 0.022 |
 
 At equal noise margin (the two versions' margins differ by 0.00 mV at most, so equal margin is equal keeper; the cf delay is interpolated at the conventional point's margin) the contention-free chain is 3.5 to 7.9 % faster, most at L = 2 um (5.8 % at the library keeper). The conventional chain is fastest at L = 1.2 um and slower again at 2 um (+0.5 %); the contention-free chain's switching energy is -3 %, -3 %, -4 %, -7 %, -11 % and its idle energy 64.9 to 105x the conventional's (L as in the table).
 
 Every length holds more than 10 % of VDD here (the weakest 26.8 %).
 
+Zero-overlap mark (1e-05) along the curve: the contention-free keeper exceeds it at L = 0.15 um (0.00035, 543x below the conventional keeper's), 0.3 um (1.1e-05, 9,870x below the conventional keeper's): the NAND output dips at the CLK edge before D falls, and a keeper that strong conducts a little in the dip; the weakest conventional keeper (L = 2 um) reads 0.03, 2,960x past the mark.
+
 tt_025C_0v50:
 
 | L (um) | noise margin conv / cf | delay conv | delay cf | cf / conv | energy switching conv / cf | energy idle conv / cf | contention conv / cf | conv keeper peak / pull-down peak |
 |---|---|---|---|---|---|---|---|---|
-| 0.15 | 321.5 / 321.5 mV (64.3 %) | 560 ns | 497 ns | 0.887 | 42.1 fJ / 38.7 fJ | 9.03 fJ / 12.7 fJ | 4.49 fC / 0.000469 fC | 0.43 |
-| 0.3 | 215.9 / 215.9 mV (43.2 %) | 406 ns | 402 ns | 0.989 | 34.8 fJ / 33.7 fJ | 9.04 fJ / 12.8 fJ | 0.208 fC / 1.36e-06 fC | 0.034 |
-| 0.6 | 126.3 / 126.2 mV (25.3 %) | 400 ns | 397 ns | 0.993 | 34.7 fJ / 33.6 fJ | 9.08 fJ / 13.1 fJ | 0.0261 fC / 1.18e-08 fC | 0.0047 |
-| 1.2 | 74.4 / 74.4 mV (14.9 %) | 399 ns | 397 ns | 0.995 | 35.1 fJ / 33.8 fJ | 9.3 fJ / 13.8 fJ | 0.00651 fC / 1.6e-09 fC | 0.0012 |
-| 2 | 33.9 / 33.9 mV (6.8 %) | 398 ns | 397 ns | 0.997 | 35.7 fJ / 34.1 fJ | 9.82 fJ / 15.3 fJ | 0.002 fC / 4.86e-10 fC | 0.00034 |
+| 0.15 | 321.5 / 321.5 mV (64.3 %) | 560 ns | 497 ns | 0.887 | 42.1 fJ / 38.7 fJ | 9.03 fJ / 12.7 fJ | 0.43 / 8e-05 | 0.43 |
+| 0.3 | 215.9 / 215.9 mV (43.2 %) | 406 ns | 402 ns | 0.989 | 34.8 fJ / 33.7 fJ | 9.04 fJ / 12.8 fJ | 0.033 / 2.3e-07 | 0.034 |
+| 0.6 | 126.3 / 126.2 mV (25.3 %) | 400 ns | 397 ns | 0.993 | 34.7 fJ / 33.6 fJ | 9.08 fJ / 13.1 fJ | 0.0042 / 2e-09 | 0.0047 |
+| 1.2 | 74.4 / 74.4 mV (14.9 %) | 399 ns | 397 ns | 0.995 | 35.1 fJ / 33.8 fJ | 9.3 fJ / 13.8 fJ | 0.001 / 2.7e-10 | 0.0012 |
+| 2 | 33.9 / 33.9 mV (6.8 %) | 398 ns | 397 ns | 0.997 | 35.7 fJ / 34.1 fJ | 9.82 fJ / 15.3 fJ | 0.00032 / 8.1e-11 | 0.00034 |
 
 At equal noise margin (the two versions' margins differ by 0.03 mV at most, so equal margin is equal keeper; the cf delay is interpolated at the conventional point's margin) the contention-free chain is 0.3 to 11.3 % faster, most at L = 0.15 um (0.5 % at the library keeper). The conventional chain is fastest at L = 2 um, the weakest keeper; the contention-free chain's switching energy is -8 %, -3 %, -3 %, -4 %, -5 % and its idle energy 1.41 to 1.56x the conventional's (L as in the table).
 
 At the paper's 10 % of VDD (50 mV, interpolated): conventional 399 ns, contention-free 397 ns (0.4 % faster).
+
+Zero-overlap mark (1e-05) along the curve: the contention-free keeper exceeds it at L = 0.15 um (8e-05, 5,340x below the conventional keeper's): the NAND output dips at the CLK edge before D falls, and a keeper that strong conducts a little in the dip; the weakest conventional keeper (L = 2 um) reads 0.00032, 32.2x past the mark.
 
 Planted fault: the conventional cell's copy with the length parameter on the precharge pfet instead of the keeper; its margins over the same lengths, tt_025C_1v80: 503.6, 503.6, 503.6, 503.6, 503.6 mV; tt_025C_0v50: 74.4, 70.8, 70.8, 70.8, 70.8 mV, do not fall step by step, and the check that passes both curves above (a weaker keeper: a lower margin at every step, by more than 1 mV) fails it.
 
@@ -152,41 +148,41 @@ Against the paper (0.25 um, 2.5 V, Vt scaled from 450 to 200 mV: 20 % less delay
 
 ## Late data: when the contention-free keeper overlaps again
 
-One stage of each version at fan-out 3 (conventional loads), on a clock of its own; in cycle k the data (A0) rises the k-th skew of the table after the CLK edge starts, with the same ramp, and falls with CLK. The contention-free keeper turns on one NAND delay after CLK if D is still high; data arriving later discharges D against it. Per skew: overlap time (both channel currents above 1 % of the pull-down's peak, as above), the keeper's charge while the pull-down conducts, and data-to-Y delay (50 %). Threshold: the skew at which the contention-free keeper's charge reaches 50% of the conventional's (linear between the skews). The NAND-as-inverter fault runs beside them. Plot: `build/study/late_data.png`.
+One stage of each version at fan-out 3 (conventional loads), on a clock of its own; in cycle k the data (A0) rises the k-th skew of the table after the CLK edge starts, with the same ramp, and falls with CLK. The contention-free keeper turns on one NAND delay after CLK if D is still high; data arriving later discharges D against it. Per skew: the contention (the keeper's charge over the pull-down's in the discharge, as in the overlap table; **over** = past the zero-overlap mark) and the data-to-Y delay (50 %). Threshold: the skew at which the contention-free keeper's contention reaches 50 % of the conventional's (linear between the skews). The NAND-as-inverter fault runs beside them. Plot: `build/study/late_data.png`.
 
 tt_025C_1v80:
 
-| data after CLK | conv: overlap, keeper charge, delay | cf: overlap, keeper charge, delay | cf charge / conv | fault: overlap, keeper charge |
+| data after CLK | conv: contention, delay | cf: contention, delay | cf / conv | fault: contention |
 |---|---|---|---|---|
-| 0 fs | 98.8 ps, 1.15 fC, 80.3 ps | 0 fs, 1.02e-06 fC, 77.6 ps | 8.9e-07 | 98.8 ps, 1.15 fC |
-| 10 ps | 98 ps, 1.16 fC, 80.4 ps | 0 fs, 0.00037 fC, 77 ps | 0.00032 | 98 ps, 1.16 fC |
-| 20 ps | 98.2 ps, 1.16 fC, 80.2 ps | 0 fs, 0.0118 fC, 76.2 ps | 0.01 | 98.2 ps, 1.16 fC |
-| 30 ps | 97.9 ps, 1.16 fC, 80.1 ps | 0 fs, 0.0677 fC, 75.3 ps | 0.058 | 97.9 ps, 1.16 fC |
-| 40 ps | 97.2 ps, 1.16 fC, 80.1 ps | 0 fs, 0.178 fC, 74.8 ps | 0.15 | 97.2 ps, 1.16 fC |
-| 50 ps | 98.6 ps, 1.16 fC, 80.1 ps | 34 ps, 0.323 fC, 74.4 ps | 0.28 | 98.6 ps, 1.16 fC |
-| 60 ps | 98.5 ps, 1.16 fC, 80.1 ps | 54.2 ps, 0.469 fC, 74.1 ps | 0.4 | 98.5 ps, 1.16 fC |
-| 80 ps | 96.7 ps, 1.16 fC, 79.9 ps | 80.4 ps, 0.719 fC, 73.9 ps | 0.62 | 96.7 ps, 1.16 fC |
-| 100 ps | 97.9 ps, 1.16 fC, 79.9 ps | 90.8 ps, 0.887 fC, 73.8 ps | 0.77 | 97.9 ps, 1.16 fC |
-| 150 ps | 98.9 ps, 1.15 fC, 79.7 ps | 99.3 ps, 1.08 fC, 74.1 ps | 0.94 | 98.9 ps, 1.15 fC |
+| 0 fs | 0.042, 80.3 ps | 4.4e-08, 77.6 ps | 1e-06 | 0.042 |
+| 10 ps | 0.043, 80.4 ps | 1.6e-05 **over**, 77 ps | 0.00037 | 0.043 |
+| 20 ps | 0.043, 80.2 ps | 0.00051 **over**, 76.2 ps | 0.012 | 0.043 |
+| 30 ps | 0.043, 80.1 ps | 0.0029 **over**, 75.3 ps | 0.068 | 0.043 |
+| 40 ps | 0.043, 80.1 ps | 0.0077 **over**, 74.8 ps | 0.18 | 0.043 |
+| 50 ps | 0.043, 80.1 ps | 0.014 **over**, 74.4 ps | 0.32 | 0.043 |
+| 60 ps | 0.043, 80.1 ps | 0.02 **over**, 74.1 ps | 0.47 | 0.043 |
+| 80 ps | 0.043, 79.9 ps | 0.03 **over**, 73.9 ps | 0.7 | 0.043 |
+| 100 ps | 0.043, 79.9 ps | 0.037 **over**, 73.8 ps | 0.86 | 0.043 |
+| 150 ps | 0.043, 79.7 ps | 0.044 **over**, 74.1 ps | 1 | 0.043 |
 
-The contention-free keeper's gate (the NAND output) crosses VDD/2 56.8 ps after the CLK edge starts; the overlap is back (cf keeper charge 50% of conv) for data 68.8 ps after the CLK edge starts, and the 1 % overlap time is non-zero from 50 ps. In the library chain stage 2 gets its data 78.2 ps after CLK (50 %) and stage 3 166 ps: both past the threshold. The NAND-as-inverter fault overlaps at every skew, as the conventional keeper does; at skew 0 it reads 1.15 fC of keeper charge here (step limit h/10), 1.15 fC in its bench of the overlap table (h/100).
+The contention-free keeper's gate (the NAND output) crosses VDD/2 56.8 ps after the CLK edge starts; the overlap is back (cf contention 50 % of conv) for data 63 ps after the CLK edge starts, and its contention is over the zero-overlap mark (1e-05) from data 10 ps after it. In the library chain stage 2 gets its data 78.2 ps after CLK (50 %) and stage 3 166 ps: both past the threshold. The NAND-as-inverter fault overlaps at every skew, as the conventional keeper does; at skew 0 it reads a contention of 0.0423 here (step limit h/10), 0.0423 in its bench of the overlap table (h/100).
 
 tt_025C_0v50:
 
-| data after CLK | conv: overlap, keeper charge, delay | cf: overlap, keeper charge, delay | cf charge / conv | fault: overlap, keeper charge |
+| data after CLK | conv: contention, delay | cf: contention, delay | cf / conv | fault: contention |
 |---|---|---|---|---|
-| 0 fs | 0 fs, 0.00651 fC, 102 ns | 0 fs, 1.61e-09 fC, 105 ns | 2.5e-07 | 0 fs, 0.00651 fC |
-| 20 ns | 0 fs, 0.00653 fC, 102 ns | 0 fs, 2.87e-08 fC, 104 ns | 4.4e-06 | 0 fs, 0.00653 fC |
-| 40 ns | 0 fs, 0.00663 fC, 102 ns | 0 fs, 4.32e-07 fC, 103 ns | 6.5e-05 | 0 fs, 0.00663 fC |
-| 60 ns | 0 fs, 0.00649 fC, 101 ns | 0 fs, 4.78e-06 fC, 102 ns | 0.00074 | 0 fs, 0.00649 fC |
-| 80 ns | 0 fs, 0.00658 fC, 102 ns | 0 fs, 4.72e-05 fC, 101 ns | 0.0072 | 0 fs, 0.00658 fC |
-| 100 ns | 0 fs, 0.00654 fC, 102 ns | 0 fs, 0.000324 fC, 101 ns | 0.05 | 0 fs, 0.00654 fC |
-| 120 ns | 0 fs, 0.00654 fC, 102 ns | 0 fs, 0.00154 fC, 101 ns | 0.24 | 0 fs, 0.00654 fC |
-| 160 ns | 0 fs, 0.00653 fC, 102 ns | 0 fs, 0.00488 fC, 101 ns | 0.75 | 0 fs, 0.00653 fC |
-| 200 ns | 0 fs, 0.00653 fC, 102 ns | 0 fs, 0.00528 fC, 98.9 ns | 0.81 | 0 fs, 0.00653 fC |
-| 300 ns | 0 fs, 0.00653 fC, 102 ns | 0 fs, 0.0055 fC, 100 ns | 0.84 | 0 fs, 0.00653 fC |
+| 0 fs | 0.001, 102 ns | 2.7e-10, 105 ns | 2.6e-07 | 0.001 |
+| 20 ns | 0.0011, 102 ns | 4.8e-09, 104 ns | 4.5e-06 | 0.0011 |
+| 40 ns | 0.0011, 102 ns | 7.2e-08, 103 ns | 6.8e-05 | 0.0011 |
+| 60 ns | 0.0011, 101 ns | 8.1e-07, 102 ns | 0.00077 | 0.0011 |
+| 80 ns | 0.0011, 102 ns | 8e-06, 101 ns | 0.0076 | 0.0011 |
+| 100 ns | 0.0011, 102 ns | 5.5e-05 **over**, 101 ns | 0.052 | 0.0011 |
+| 120 ns | 0.0011, 102 ns | 0.00026 **over**, 101 ns | 0.25 | 0.0011 |
+| 160 ns | 0.0011, 102 ns | 0.00081 **over**, 101 ns | 0.77 | 0.0011 |
+| 200 ns | 0.0011, 102 ns | 0.00089 **over**, 98.9 ns | 0.84 | 0.0011 |
+| 300 ns | 0.0011, 102 ns | 0.00092 **over**, 100 ns | 0.87 | 0.0011 |
 
-The contention-free keeper's gate (the NAND output) crosses VDD/2 90.1 ns after the CLK edge starts; the overlap is back (cf keeper charge 50% of conv) for data 141 ns after the CLK edge starts; the 1 % overlap time stays zero for both versions (the keeper's current stays under 1 % of the pull-down's). In the library chain stage 2 gets its data 105 ns after CLK (50 %) and stage 3 250 ns: stage 3 past the threshold. The NAND-as-inverter fault overlaps at every skew, as the conventional keeper does; at skew 0 it reads 0.00651 fC of keeper charge here (step limit h/10), 0.00651 fC in its bench of the overlap table (h/100).
+The contention-free keeper's gate (the NAND output) crosses VDD/2 90.1 ns after the CLK edge starts; the overlap is back (cf contention 50 % of conv) for data 139 ns after the CLK edge starts, and its contention is over the zero-overlap mark (1e-05) from data 100 ns after it. In the library chain stage 2 gets its data 105 ns after CLK (50 %) and stage 3 250 ns: stage 3 past the threshold. The NAND-as-inverter fault overlaps at every skew, as the conventional keeper does; at skew 0 it reads a contention of 0.00105 here (step limit h/10), 0.00105 in its bench of the overlap table (h/100).
 
 So the contention-free keeper protects only data that arrives within about a NAND delay of the clock edge, as the paper says in words (it delays the clock by two inverters between stages and never lets it arrive after the data). With one clock for the whole chain, as here, the later stages get their data past the threshold and lose part of the advantage (the curve above: the contention-free chain's delay follows the keeper too).
 
