@@ -362,7 +362,7 @@ claims 20 % less delay and 13 % less dynamic power. A longer keeper also loads D
 at 1.8 V the conventional chain is fastest with the drawn keeper (+0.5 % at 2.0 um). Late data:
 one stage per version at fan-out 3, data 0 to 150 ps (1.8 V) / 300 ns (0.5 V) after the CLK edge; the
 contention-free keeper's gate falls 57 ps (1.8 V) / 90 ns (0.5 V) after the CLK edge starts and
-its charge during the discharge is back to half the conventional keeper's for data 69 ps / 141 ns
+its contention (below) is back to half the conventional keeper's for data 63 ps / 139 ns
 late. A chain on one clock gives stage 2 its data 78 ps / 105 ns late, so at 1.8 V the later
 stages of the contention-free chain fight their keeper too (its delay follows the keeper length).
 `tests/test_study.py` checks the curve where physics fixes its direction (a weaker keeper: lower
@@ -380,6 +380,33 @@ against 172 s (4 corners, both with the machine loaded). The per-bench time grid
 switching energies by under 0.6 % (rounding), margins by at most 0.1 mV, the overlap times and
 charges by 0-5 %, and idle-cycle energies below 1 fJ by -10..+15 % (the figure bench.py names as
 the most grid-sensitive); leakage is unchanged.
+
+## Keeper study: a zero-overlap mark that can fail at 0.5 V (issue 20)
+
+The request's pass mark, a measured zero overlap between keeper and pull-down current in the
+contention-free NOR8, used to be "no time with both channel currents above 1 % of the
+pull-down's peak". At 0.5 V it could not fail: there even a fully-on keeper peaks at 0.12 % (tt),
+0.15 % (ss cold) and 0.93 % (ss hot) of the pull-down (the keeper, a regular-Vt pfet_01v8 drawn
+1.2 um long, is much deeper below threshold than the lvt pull-down), so the planted fault (the
+NAND replaced by an inverter) read 0 s and passed; only 1.8 V caught it. The overlap is now what
+the paper means by contention: the keeper's charge delivered into D while the pull-down
+discharges it (the pull-down above 1 % of its own peak) over the charge the pull-down removes in
+that time, both the corner's own (`study/analyze.py`). Pass mark `CONTENTION_MAX` = 1e-5: the
+keeper may add at most that fraction to the charge the pull-down moves. Over the six study
+corners the contention-free cell reads 1e-12 to 1.9e-7, the conventional cell and the fault
+1.0e-3 (tt 0.5 V) to 5.1e-2 (ss cold 1.8 V), so the mark sits 53x above the worst good figure
+(ss_100C_1v80) and 105x below the weakest fault (tt_025C_0v50); `reports/keeper_study.md` gives
+all three side by side per corner, with the old measure. `tests/test_study.py` asks at all four
+test corners (tt and ss cold, 0.5 and 1.8 V) the cf cell 10x under the mark and the conventional
+cell and the fault 10x over it, and runs a synthetic discharge just under and just over the mark;
+seen failing: with the old 1 %-time check the fault passes at both 0.5 V corners (and the
+synthetic just-over case), with the mark at 1e-2 the fault passes at 0.5 V, at 1e-8 the cf cell
+fails. The late-data check's skew-0 condition is the same mark (the cf keeper exceeds it for
+data 10 ps / 100 ns or more after the CLK edge). Each of a corner's three ngspice sessions now runs in its own
+folder, `build/study/<corner>/<session>/` (they shared the corner's folder and its `.spiceinit`),
+and the study fixture of the tests runs as many sessions at once as pytest has workers. The
+4-corner study at `--jobs 2` took 0.81x the CPU time of the one before this change (median of
+three paired runs, 0.80-1.09x: the same work, within the machine's noise).
 
 ## Sign-off corners (issue 16)
 
