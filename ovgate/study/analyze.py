@@ -12,7 +12,7 @@ Definitions (reports/keeper_study.md states them too):
   corner. Kept for comparison, the old measure: the time (and the keeper's charge in it)
   during which both channel currents exceed 1 % of the pull-down's peak, and the keeper's
   peak over the pull-down's; at 0.5 V a fully-on keeper stays under that 1 % (its peak is
-  0.1 % of the pull-down's), so the time read 0 for the NAND-as-inverter fault too;
+  0.1-0.9 % of the pull-down's), so the time read 0 for the NAND-as-inverter fault too;
 - delay: CLK rise (50 %) to the stage-3 output rise (50 %), switching cycle;
 - energy per cycle: VPWR and CLK-pin energy of the 3 chain gates over evaluate + the
   precharge that follows, switching cycle (h..3h) and non-switching cycle (3h..5h);
