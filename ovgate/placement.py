@@ -64,11 +64,13 @@ class _Builder:
         return path
 
 
-def between_taps(cell):
+def between_taps(cell, outdir=None):
+    """`cell` between two taps, written to `outdir` (build/placement by default; a test gives
+    its own folder: pytest-xdist workers must not rewrite the stage's file under each other)."""
     top = f"{cell}__row"
     b = _Builder(top)
     b.row([cell], 0)
-    return b.write(paths.stage_dir("placement") / f"{top}.gds"), top
+    return b.write((outdir or paths.stage_dir("placement")) / f"{top}.gds"), top
 
 
 def abutment_array(names=None):

@@ -53,7 +53,7 @@ def test_only_contact_removed_fails_lvs(tmp_path):
 def test_damage_does_not_fool_drc_on_good_cell(deck, tmp_path):
     """Control: the untouched copy is clean, so the failures above come from the damage."""
     from ovgate import placement
-    gds, top = placement.between_taps("ovgate__inv_2")
+    gds, top = placement.between_taps("ovgate__inv_2", outdir=tmp_path)
     assert deck.check(gds, top, outdir=tmp_path)["count"] == 0
 
 
