@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from ovgate import cells, paths, unmet
+from ovgate import cells, unmet
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -39,21 +39,30 @@ ALL_CELLS = cells.names()
 LVS_CELLS = cells.names(cells.WITH_DEVICES)
 
 
+RUN_DIR = []     # this test run's own folder, shared by its pytest-xdist workers (run_dir)
+
+
+@pytest.fixture(scope="session", autouse=True)
+def run_dir(tmp_path_factory):
+    """pytest's base temporary folder of this run (each worker's lies inside it): nothing a test
+    writes goes into build/, and two runs side by side share nothing."""
+    base = tmp_path_factory.getbasetemp()
+    RUN_DIR[:] = [base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base]
+    return RUN_DIR[0]
+
+
 def once_per_run(name, produce):
-    """Run `produce()` once per test run, shared by all pytest-xdist workers (file lock plus
-    the run's id), and return its JSON-able result to every caller."""
+    """Run `produce()` once per test run, shared by all pytest-xdist workers (a file lock in the
+    run's own folder), and return its JSON-able result to every caller."""
     import fcntl
-    d = paths.stage_dir("tests")
-    run_id = os.environ.get("PYTEST_XDIST_TESTRUNUID", f"pid{os.getpid()}")
+    d = RUN_DIR[0]
     cache = d / f"{name}.json"
     with open(d / f"{name}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if cache.exists():
-            saved = json.loads(cache.read_text())
-            if saved["run"] == run_id:
-                return saved["results"]
+            return json.loads(cache.read_text())
         res = produce()
-        cache.write_text(json.dumps(dict(run=run_id, results=res)))
+        cache.write_text(json.dumps(res))
         return res
 
 

@@ -76,7 +76,7 @@ def test_leakage_resolved_at_corner(name):
 
 @pytest.mark.damage("a held state set to relax from the other value's storage (its output still at the held one)",
                     "sim/corner.py Relaxed: the output read back after it relaxes")
-def test_relaxed_state_that_leaves_its_value_is_no_number(monkeypatch):
+def test_relaxed_state_that_leaves_its_value_is_no_number(monkeypatch, tmp_path):
     """The sign-off leakage (Relaxed) of dlx_cfb_1 at tt 0.5 V, its state 0 (GATE low, D low,
     holding 0) started from the storage of its state 1 (holding 1): that state is unresolved,
     said so, and gives no number; the others are figures."""
@@ -93,7 +93,7 @@ def test_relaxed_state_that_leaves_its_value_is_no_number(monkeypatch):
         return {n: p[n.replace(mine, other)] if n.startswith(mine) else x for n, x in p.items()}
     monkeypatch.setattr(corner, "build", only_cell)
     monkeypatch.setattr(ngspice, "last_point", swapped)
-    res = corner.run("tt_025C_0v50", True, stage="tests", signoff=True)
+    res = corner.run("tt_025C_0v50", True, signoff=True, outdir=tmp_path)
     assert [w for w in res["unresolved"][cell] if "left the held state" in w and w.startswith("state 0:")], res["unresolved"]
     leaks = sorted(k for k in res["values"] if k.startswith(f"leak/{cell}/"))
     assert leaks == [f"leak/{cell}/{k}" for k in range(1, len(corner.leak_states(cell)))], leaks

@@ -76,25 +76,25 @@ def _first(r, prefix):
     return next(k for k in sorted(r["values"]) if k.startswith(prefix))
 
 
-def test_glitch_check_catches_a_glitch(results):
+def test_glitch_check_catches_a_glitch(results, tmp_path):
     name = corner.LIBERTY_CORNERS[0]
     r = copy.deepcopy(results[name])
     cell = "ovgate__icg_cfb_4"
     key = _first(r, f"vmax/{cell}/")
-    assert verify.check({name: r}) == []
+    assert verify.check({name: r}, workdir=tmp_path) == []
     _, _, k, o = key.split("/")
     low = r["values"][f"vec/{cell}/{k}/{o}"] < r["vdd"] / 2
     r["values"][key if low else key.replace("vmax", "vmin")] = r["vdd"] / 2
-    assert any(cell in f and "glitch" in f for f in verify.check({name: r}))
+    assert any(cell in f and "glitch" in f for f in verify.check({name: r}, workdir=tmp_path))
 
 
-def test_hold_check_catches_a_droop(results):
+def test_hold_check_catches_a_droop(results, tmp_path):
     name = corner.LIBERTY_CORNERS[0]
     r = copy.deepcopy(results[name])
     cell = LATCHES[0]
     assert f"holdmin/{cell}/1/Q" in r["values"], "the 1 ms hold runs at 0.5 V"
     r["values"][f"holdmin/{cell}/1/Q"] = 0.8 * r["vdd"]
-    assert any(cell in f and "hold of 1" in f for f in verify.check({name: r}))
+    assert any(cell in f and "hold of 1" in f for f in verify.check({name: r}, workdir=tmp_path))
 
 
 @pytest.mark.parametrize("name", ("tt_025C_0v50", "ss_n40C_0v50"))
@@ -108,12 +108,12 @@ def test_latches_hold_a_millisecond(results, name):
 
 @pytest.mark.parametrize("name", corner.ROBUST_CORNERS)
 @pytest.mark.parametrize("cell", ICGS + LATCHES)
-def test_ratioed_writes_win_at_ff(robust, cell, name):
+def test_ratioed_writes_win_at_ff(robust, cell, name, tmp_path):
     """Vectors at ff, cold and hot (issue 11: ratioed writes must win at ss and ff; the ss
     corners are the slow corners of test_sim)."""
     r = copy.deepcopy(robust[name])
     r["vec_cells"] = [cell]
-    assert verify.check({name: r}) == []
+    assert verify.check({name: r}, workdir=tmp_path) == []
 
 
 def test_yosys_reads_the_models(tmp_path):

@@ -11,7 +11,6 @@ import re
 
 import pytest
 
-from ovgate import paths
 from ovgate.char import icg_compare as ic
 from ovgate.tools import FlowError
 
@@ -21,14 +20,14 @@ CELL, KIT = "ovgate__icg_cfb_4", "dlclkp_4"
 CORNER = "tt_025C_1v80"
 
 
-def _pair():
+def _pair(wd):
     ds = ic.duts([CELL])
-    return ic.measure(ds, paths.stage_dir("tests", "icg_compare"), corners=(CORNER,))
+    return ic.measure(ds, wd, corners=(CORNER,))
 
 
 @pytest.fixture(scope="module")
-def pair():
-    return once_per_run("icg_compare_pair", _pair)
+def pair(tmp_path_factory):
+    return once_per_run("icg_compare_pair", lambda: _pair(tmp_path_factory.mktemp("icg_compare")))
 
 
 def test_pair_is_our_gate_and_its_kit_counterpart(pair):

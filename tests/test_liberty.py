@@ -20,8 +20,8 @@ def results():
 
 
 @pytest.mark.parametrize("name", corner.LIBERTY_CORNERS)
-def test_committed_equals_regenerated(results, name):
-    out = liberty.write(results[name])
+def test_committed_equals_regenerated(results, name, tmp_path):
+    out = liberty.write(results[name], tmp_path)
     assert LIBS[name].read_text() == out.read_text(), \
         f"{LIBS[name]} differs from {out}: characterization changed; install with 'python -m ovgate lib --install'"
 
@@ -84,11 +84,11 @@ def halve_cell_rise(text, cell):
 
 @pytest.mark.parametrize("name", spotcheck.SPOT_CORNERS)
 @pytest.mark.damage("a Liberty delay halved", "one arc re-simulated within 10 % of its table")
-def test_arc_resimulates_within_10_percent(name):
+def test_arc_resimulates_within_10_percent(name, tmp_path):
     text = LIBS[name].read_text()
     points = spotcheck.table_points(text)
     assert sorted(points) == cells.names(corner.CHAR_KINDS)
-    measured = spotcheck.resimulate(points, name)
+    measured = spotcheck.resimulate(points, name, tmp_path)
     fails = spotcheck.compare(points, measured)
     assert fails == [], "\n".join(fails)
     victim = cells.names(("logic",))[0]
@@ -96,11 +96,11 @@ def test_arc_resimulates_within_10_percent(name):
     assert len(damaged) == 1 and damaged[0].startswith(f"{victim}: cell_rise"), damaged
 
 
-def test_datasheets_committed_equal_regenerated(results):
+def test_datasheets_committed_equal_regenerated(results, tmp_path):
     """Every cell has a datasheet; the committed text is what the simulation gives now,
     and the build version carries a layout picture."""
     from ovgate.char import datasheet
-    for p in datasheet.write_all(results):
+    for p in datasheet.write_all(results, outdir=tmp_path):
         cell = p.stem
         committed = paths.ROOT / "datasheets" / f"{cell}.md"
         assert committed.exists(), f"{committed} missing: run 'python -m ovgate datasheets --install'"

@@ -91,10 +91,10 @@ def _scale(name):
 
 @pytest.mark.parametrize("name", corner.LIBERTY_CORNERS)
 @pytest.mark.damage("a Liberty setup value shifted by half the gate's delay", "setup and hold re-bisected within 10 %")
-def test_setup_and_hold_resimulate_within_10_percent(name):
+def test_setup_and_hold_resimulate_within_10_percent(name, tmp_path):
     points = spotcheck.constraint_points(LIBS[name].read_text())
     assert sorted(points) == ICGS and all(set(p) == {"setup_rise", "hold_rise"} for p in points.values())
-    measured = spotcheck.resimulate_constraints(points, name)
+    measured = spotcheck.resimulate_constraints(points, name, tmp_path)
     scale = _scale(name)
     assert spotcheck.compare_constraints(points, measured, scale) == []
     victim = ICGS[0]

@@ -3,7 +3,6 @@ gate (not in CI); here its statistics, and that a draw is set by its seed alone:
 one gate differ from each other and repeat exactly when drawn again."""
 import pytest
 
-from ovgate import paths
 from ovgate.char import margins, montecarlo as mc
 from ovgate.tools import FlowError
 
@@ -19,10 +18,12 @@ def test_too_few_working_samples_refused():
         mc.stats([0.2, None, None])
 
 
-def test_draws_differ_and_repeat():
+def test_draws_differ_and_repeat(tmp_path):
     dut = margins.duts(["ovgate__icg_cfb_4"], kit=())[0]
-    first = mc.sample_cell(dut, paths.stage_dir("tests", "montecarlo", "a"), 2)
-    again = mc.sample_cell(dut, paths.stage_dir("tests", "montecarlo", "b"), 2)
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    first = mc.sample_cell(dut, tmp_path / "a", 2)
+    again = mc.sample_cell(dut, tmp_path / "b", 2)
     assert first == again, "a sample is set by its seed"
     assert first[0] != first[1], "two seeds draw two different mismatch samples"
     assert all(margins.LOW < v < margins.START for v in first)

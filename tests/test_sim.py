@@ -16,8 +16,8 @@ def results():
     return simrun.results()
 
 
-def test_every_cell_matches_verilog_full_swing(results):
-    fails = verify.check(results)
+def test_every_cell_matches_verilog_full_swing(results, tmp_path):
+    fails = verify.check(results, workdir=tmp_path)
     assert fails == [], "\n".join(fails[:20])
     for c in cells.names(corner.VECTOR_KINDS):
         for name, r in results.items():
@@ -45,7 +45,7 @@ def test_study_sequences_precharge_evaluate():
         assert all(not any(s[p] for p in data) for s in vectors.sequence(c) if not s[clk]), c
 
 
-def test_check_catches_wrong_and_weak_samples(results):
+def test_check_catches_wrong_and_weak_samples(results, tmp_path):
     name = corner.LIBERTY_CORNERS[0]
     r = copy.deepcopy(results[name])
     cell = cells.names(("logic",))[0]
@@ -53,9 +53,9 @@ def test_check_catches_wrong_and_weak_samples(results):
     key = f"vec/{cell}/0/{out}"
     vdd, v = r["vdd"], r["values"][key]
     r["values"][key] = vdd - v                           # the other logic level
-    assert any(cell in f and "model says" in f for f in verify.check({name: r}))
+    assert any(cell in f and "model says" in f for f in verify.check({name: r}, workdir=tmp_path))
     r["values"][key] = 0.75 * vdd if v > vdd / 2 else 0.25 * vdd   # right level, short swing
-    assert any(cell in f and "rail" in f for f in verify.check({name: r}))
+    assert any(cell in f and "rail" in f for f in verify.check({name: r}, workdir=tmp_path))
 
 
 def test_slow_corner_named(results):

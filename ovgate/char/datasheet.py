@@ -273,8 +273,10 @@ def render(ctx, picture_name=None):
     return env.get_template("datasheet.md.j2").render(picture=picture_name, **ctx)
 
 
-def write_all(results, install=False):
-    out = paths.stage_dir("datasheets")
+def write_all(results, install=False, outdir=None):
+    """Every datasheet with its picture into outdir (build/datasheets by default); `install`: the
+    text also into datasheets/."""
+    out = outdir or paths.stage_dir("datasheets")
     written = []
     for cell in cells.names():
         ctx = context(cell, results)

@@ -41,15 +41,16 @@ def table_points(lib_text):
     return pts
 
 
-def resimulate(points, corner):
+def resimulate(points, corner, wd=None):
     """Measured cell_rise/cell_fall (ns) at each cell's table point: one session, one circuit per
     cell sourced in turn (as the characterization has them; every cell in one circuit took 3x as
-    long: a transient steps through the edges of every instance)."""
+    long: a transient steps through the edges of every instance). In wd (a test's own folder), by
+    default build/spotcheck/<corner>."""
     section, temp, vdd = ngspice.CORNERS[corner]
     t = timing(vdd, section, corner)
     half, slews = t["half"], t["slews"]    # the edges as far apart as in characterization
     stop = 2 * half
-    wd = paths.stage_dir("spotcheck", corner)
+    wd = wd or paths.stage_dir("spotcheck", corner)
     rows = []
     with ngspice.Session(wd, corner) as session:
         for k, (cell, p) in enumerate(sorted(points.items())):
@@ -120,13 +121,14 @@ def constraint_points(lib_text):
     return pts
 
 
-def resimulate_constraints(points, corner):
+def resimulate_constraints(points, corner, wd=None):
     """The same checks bisected again in a session of their own, one circuit per cell as the
-    sim stage bisects them (a circuit of every gate took 4x as long): {(cell, check): ns}."""
+    sim stage bisects them (a circuit of every gate took 4x as long): {(cell, check): ns}. In wd,
+    by default build/spotcheck/<corner>_constraints."""
     from .. import cells
     from ..sim import constraints
     from ..sim.corner import Deck, loads
-    wd = paths.stage_dir("spotcheck", f"{corner}_constraints")
+    wd = wd or paths.stage_dir("spotcheck", f"{corner}_constraints")
     found = {}
     with ngspice.Session(wd, corner) as session:
         for c, checks in sorted(points.items()):

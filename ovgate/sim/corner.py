@@ -609,8 +609,9 @@ def failing_cell(circuit, message):
     return ", ".join(named or own) or "(several)"
 
 
-def run(corner, characterize, stage="sim", vector_kinds=None, signoff=False):
-    """Simulate one corner; returns the results dict (also written to build/<stage>/<corner>/).
+def run(corner, characterize, stage="sim", vector_kinds=None, signoff=False, outdir=None):
+    """Simulate one corner; returns the results dict (also written to build/<stage>/<corner>/, or
+    to `outdir`, a test's own folder).
 
     `signoff` (the sign-off corners, where a ratioed write may lose; build's too): a cell whose
     circuit fails (a measure that finds no crossing, a bisection whose bracket does not hold, a
@@ -618,7 +619,7 @@ def run(corner, characterize, stage="sim", vector_kinds=None, signoff=False):
     its figures left out, and the session goes on with the other cells; otherwise the first
     failure is an error."""
     circuits, meta = build(corner, characterize, vector_kinds, signoff)
-    wd = paths.stage_dir(stage, corner)
+    wd = outdir or paths.stage_dir(stage, corner)
     rows, seconds, failed, unresolved = [], {}, {}, {}
     with ngspice.Session(wd, corner, optional=meta["optional"]) as session:
         for name, netlist, commands in circuits:

@@ -35,10 +35,11 @@ def testbench(seqs):
     return "\n".join(lines + ["    initial begin"] + body + ["        $finish;", "    end", "endmodule", ""])
 
 
-def model_values(seqs):
-    """{(cell, step, output): '0'|'1'|'x'} from Icarus."""
-    wd = paths.stage_dir("sim", "verilog")
-    with open(wd / "lock", "w") as lock:       # parallel checks share this directory
+def model_values(seqs, wd=None):
+    """{(cell, step, output): '0'|'1'|'x'} from Icarus, run in wd (a test's own folder), by
+    default build/sim/verilog."""
+    wd = wd or paths.stage_dir("sim", "verilog")
+    with open(wd / "lock", "w") as lock:       # the stages' parallel checks share the default
         fcntl.flock(lock, fcntl.LOCK_EX)
         (wd / "ovgate.v").write_text(verilog.text())
         (wd / "tb.v").write_text(testbench(seqs))
@@ -60,13 +61,14 @@ def _undefined(cell, seq):
     return {(k, o) for k, out in enumerate(vectors.expected(cell, seq)) for o, q in out.items() if q is None}
 
 
-def check(results, report=None):
+def check(results, report=None, workdir=None):
     """Compare every corner's samples with the model. Returns a list of failure strings
-    (each naming cell, corner, step, output); writes them and the sample counts to `report`."""
+    (each naming cell, corner, step, output); writes them and the sample counts to `report`.
+    `workdir`: where Icarus runs (model_values)."""
     seqs = {}
     for res in results.values():
         seqs.update(res["sequences"])
-    model = model_values(seqs)
+    model = model_values(seqs, workdir)
     fails, summary = [], {}
     for corner, res in results.items():
         vdd = res["vdd"]
