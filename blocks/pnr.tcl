@@ -54,7 +54,7 @@ check_placement -verbose
 
 set_global_routing_layer_adjustment met1-met5 0.2
 global_route -allow_congestion
-detailed_route -output_drc $out/drt_drc.rpt -verbose 0
+detailed_route -output_drc $out/drt_drc.rpt -verbose 1   ;# prints each iteration: flow.EFFORT counts them
 set drc_count 0
 if {[file exists $out/drt_drc.rpt]} {
   set f [open $out/drt_drc.rpt]

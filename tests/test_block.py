@@ -69,8 +69,17 @@ def test_low_voltage_is_slower(res):
     assert s["0v50"]["worst_data"]["delay_ns"] > 10 * s["1v80"]["worst_data"]["delay_ns"]
 
 
-def test_flow_time(res):
-    assert res["seconds"]["total"] < 300
+def test_flow_effort_within_its_count_limits(res):
+    """Placement and routing effort by count (flow.EFFORT), not wall-clock time (README: Run times)."""
+    assert res["pnr"]["gpl_iterations"] > 0 and res["pnr"]["drt_iterations"] > 0, res["pnr"]
+    assert flow.effort_fails(res["pnr"]) == []
+
+
+def test_effort_limit_fails_one_past_it():
+    at = dict(flow.EFFORT)
+    assert flow.effort_fails(at) == []
+    for k in flow.EFFORT:
+        assert len(flow.effort_fails(dict(at, **{k: at[k] + 1}))) == 1, k
 
 
 def test_flow_is_deterministic(res, tmp_path):

@@ -75,8 +75,10 @@ def test_gate_level_simulation_reads_every_word_back(res):
     assert g["checked"] == 16 and g["errors"] == 0, g["mismatches"]
 
 
-def test_flow_time(res):
-    assert res["seconds"]["total"] < 300
+def test_flow_effort_within_its_count_limits(res):
+    """Placement and routing effort by count (flow.EFFORT), not wall-clock time (README: Run times)."""
+    assert res["pnr"]["gpl_iterations"] > 0 and res["pnr"]["drt_iterations"] > 0, res["pnr"]
+    assert flow.effort_fails(res["pnr"]) == []
 
 
 @pytest.mark.damage("one word's enable and clock swapped at its clock gate (routed netlist)",

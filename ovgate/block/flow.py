@@ -21,6 +21,11 @@ RCX_RULES = paths.PDK / "libs.tech/openlane/rules.openrcx.sky130A.nom.calibre"
 # one thread: the block routes in seconds, make runs other stages beside it, and the DEF was
 # identical at 1 and 8 threads (tests/test_block.py reruns the flow and compares)
 PNR_THREADS = 1
+# the flow's effort, judged by count (issue 20: no test passes or fails on wall-clock time; the
+# run times are README figures): global placement's iterations and the detailed router's
+# (each ends with its violation count, pnr.tcl routes with -verbose 1 to print them). Measured:
+# 328 and 1 (rowcells), 404 and 4 (the latch array); the limits are 2.5x and 2x the larger
+EFFORT = dict(gpl_iterations=1000, drt_iterations=8)
 
 
 def liberty(corner, lib_dir=None):
@@ -63,11 +68,18 @@ def place_and_route(block, src, out, lib_dir, netlist=None):
     core = re.search(r"CORE_AREA \{?(\S+) (\S+) (\S+) (\S+)\}?", log)
     x0, y0, x1, y1 = (float(v) for v in core.groups())
     return dict(drt_violations=int(re.search(r"^DRT_VIOLATIONS (\d+)", log, re.M).group(1)),
+                gpl_iterations=int(re.search(r"GPL-1001\] Global placement finished at iteration (\d+)", log).group(1)),
+                drt_iterations=len(re.findall(r"\[INFO DRT-0195\] Start \d+\w+ .*iteration", log)),
                 placement_errors=len(re.findall(r"\[ERROR DPL-", log)),
                 antenna_violations=sum(int(v) for v in re.findall(r"ANT-000[12]\] Found (\d+)", log)),
                 cell_area_um2=float(area.group(1)), utilisation_pct=float(area.group(2)),
                 core_um=[round(x1 - x0, 3), round(y1 - y0, 3)], warnings=sorted(set(
                     l for l in log.splitlines() if "[WARNING" in l)))
+
+
+def effort_fails(pnr):
+    """The counts of place_and_route's results above their EFFORT limits."""
+    return [f"{k} {pnr[k]}, limit {limit}" for k, limit in EFFORT.items() if pnr[k] > limit]
 
 
 def static_timing(block, src, out, corner, lib_dir):
