@@ -79,7 +79,12 @@ LEAK_OPTIONS = "option gmin=1e-18 abstol=1e-18 reltol=1e-4"   # below every leak
 HELD_OPTIONS = "option gmin=1e-18 abstol=1e-15 reltol=1e-4"
 LEAK_FLOOR = 1e-16               # A: below it an .op reading is solver noise, recorded as 0
                                  # (the tie cell, both devices on, read -4e-18 and -1.5e-17 A;
-                                 # the least real leakage here, decap_8 at 0.5 V, is 6e-16 A)
+                                 # decap_8 leaks nothing the models know: check/nologic.py)
+# the leakage `.op` reads the supply current on the capacitance-only extraction: a double holding
+# a node near VPWR resolves it to 1e-16 V, which through the RC extraction's 0.1 Ohm rail
+# resistors is 1e-15 A of rounding (decap_8 read 6.3e-16 A at tt 0.5 V and 4.1e-15 A at 1.8 V,
+# nand2_2 moved by 1.6 %, 6.6e-15 A, against the same `.op` on the C extraction); at DC its
+# resistors carry nothing the figures need
 # at the sign-off corners (`make corners`) each cell's leakage, every state, is read by Relaxed:
 # the .op of all cells in one circuit found no solution at the ss cold corners (ngspice's last
 # resort, a transient op, ended unsettled: -100 nA), nor did mux2_1's eight states in one circuit
@@ -503,7 +508,7 @@ def build(corner, characterize, vector_kinds=None, signoff=False):
     circuit costs 0.1 s of model parse. `vector_kinds`: the cells whose vectors run (default: the
     clock gates, latches and flip-flop at a robustness corner, every cell with logic otherwise);
     `signoff`: each cell's leakage written and relaxed, a circuit per state (Relaxed)."""
-    dl = Deck(corner, "l")
+    dl = Deck(corner, "l", "c")      # the leakage: on the C extraction (LEAK_FLOOR)
     t = timing(dl.vdd, dl.section, corner)
     robust = corner in ROBUST_CORNERS
     vec_cells = cells.names(vector_kinds or (vectors.SEQUENTIAL if robust else VECTOR_KINDS))

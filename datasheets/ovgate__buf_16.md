@@ -60,8 +60,8 @@ The first delay arc at the middle point of each corner's table in lib/ovgate__<c
 
 | state | 0.5 V (pW) | 1.8 V (pW) |
 |---|---|---|
-| !A | 34.44 | 4898 |
-| A | 10.28 | 1256 |
+| !A | 34.43 | 4898 |
+| A | 10.27 | 1256 |
 
 ## Where the figures come from
 

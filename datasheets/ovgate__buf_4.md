@@ -60,7 +60,7 @@ The first delay arc at the middle point of each corner's table in lib/ovgate__<c
 
 | state | 0.5 V (pW) | 1.8 V (pW) |
 |---|---|---|
-| !A | 8.61 | 1224 |
+| !A | 8.611 | 1224 |
 | A | 4.567 | 388.4 |
 
 ## Where the figures come from

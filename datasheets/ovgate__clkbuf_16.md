@@ -26,7 +26,7 @@ Interpolated in the characterization tables at a fan-out-of-4 load (4 x the cell
 
 | corner | arc | load (fF) | input slew (ns) | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_0v50 | A->X | 18.77 | 40 | 161.1 | 172.7 | 48.95 | 46.36 | 6.472 |
+| tt_025C_0v50 | A->X | 18.77 | 40 | 161.1 | 172.7 | 48.95 | 46.36 | 6.473 |
 | tt_025C_1v80 | A->X | 24.98 | 0.04 | 0.122 | 0.1252 | 0.04494 | 0.04287 | 105.7 |
 
 ## Rise and fall at 0.5 V
@@ -61,7 +61,7 @@ The first delay arc at the middle point of each corner's table in lib/ovgate__<c
 | state | 0.5 V (pW) | 1.8 V (pW) |
 |---|---|---|
 | !A | 34.23 | 4893 |
-| A | 9.454 | 1235 |
+| A | 9.449 | 1235 |
 
 ## Where the figures come from
 

@@ -21,7 +21,7 @@ Layout picture: `build/datasheets/ovgate__decap_8.png` (`python -m ovgate datash
 
 | state | 0.5 V (pW) | 1.8 V (pW) |
 |---|---|---|
-| (no inputs) | 0.000315 | 0.007444 |
+| (no inputs) | 0 | 0 |
 
 ## Where the figures come from
 

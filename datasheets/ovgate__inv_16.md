@@ -60,7 +60,7 @@ The first delay arc at the middle point of each corner's table in lib/ovgate__<c
 
 | state | 0.5 V (pW) | 1.8 V (pW) |
 |---|---|---|
-| !A | 1.777 | 33.37 |
+| !A | 1.775 | 33.36 |
 | A | 33.99 | 4890 |
 
 ## Where the figures come from

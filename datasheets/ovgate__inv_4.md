@@ -60,7 +60,7 @@ The first delay arc at the middle point of each corner's table in lib/ovgate__<c
 
 | state | 0.5 V (pW) | 1.8 V (pW) |
 |---|---|---|
-| !A | 0.4437 | 8.339 |
+| !A | 0.4437 | 8.34 |
 | A | 8.497 | 1222 |
 
 ## Where the figures come from

@@ -66,9 +66,9 @@ The first delay arc at the middle point of each corner's table in lib/ovgate__<c
 
 | state | 0.5 V (pW) | 1.8 V (pW) |
 |---|---|---|
-| !A&!B | 0.07314 | 0.3733 |
-| !A&B | 0.1943 | 3.241 |
-| A&!B | 0.222 | 4.17 |
+| !A&!B | 0.0732 | 0.3737 |
+| !A&B | 0.1943 | 3.242 |
+| A&!B | 0.2221 | 4.171 |
 | A&B | 8.246 | 760.2 |
 
 ## Where the figures come from

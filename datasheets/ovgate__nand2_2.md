@@ -66,9 +66,9 @@ The first delay arc at the middle point of each corner's table in lib/ovgate__<c
 
 | state | 0.5 V (pW) | 1.8 V (pW) |
 |---|---|---|
-| !A&!B | 0.1468 | 0.7596 |
-| !A&B | 0.3888 | 6.486 |
-| A&!B | 0.4445 | 8.351 |
+| !A&!B | 0.1464 | 0.7477 |
+| !A&B | 0.3886 | 6.483 |
+| A&!B | 0.4442 | 8.342 |
 | A&B | 16.49 | 1520 |
 
 ## Where the figures come from

@@ -66,9 +66,9 @@ The first delay arc at the middle point of each corner's table in lib/ovgate__<c
 
 | state | 0.5 V (pW) | 1.8 V (pW) |
 |---|---|---|
-| !A&!B | 0.4554 | 5.98 |
+| !A&!B | 0.455 | 5.976 |
 | !A&B | 8.494 | 1222 |
-| A&!B | 5.591 | 496 |
+| A&!B | 5.592 | 496 |
 | A&B | 1.567 | 13.97 |
 
 ## Where the figures come from
