@@ -38,6 +38,13 @@ row. Release 2 and 3 figures enter when their cells do.
 | ovgate__dlx_tg_1: a working Liberty cell at ss_n40C_1v60 | every Liberty cell works at every sign-off corner, all its arcs and constraints measured (issue 16) | dont_use at ss_n40C_1v60, a 0 is never written: the D->Q and GATE->Q falls give no edge, so no Q arc; setup of a D fall fails even 3.6 ns before the GATE fall (vectors: Q stays high); setup/hold of a D rise and the GATE pulse width are in the Liberty (reports/corners.md) | `make corners`, lib/ovgate__ss_n40C_1v60.lib | issue 16: the tg latch's ratioed write (issue 11, the rows above) loses at ff cold at 0.5 and 0.55 V, and at ss cold at 1.6 V too | tests/test_corners.py::test_cell_works_at_corner[ss_n40C_1v60-ovgate__dlx_tg_1] |
 | ovgate__dlx_tg_4: a working Liberty cell at ss_n40C_1v60 | every Liberty cell works at every sign-off corner, all its arcs and constraints measured (issue 16) | dont_use at ss_n40C_1v60, a 0 is never written: the D->Q and GATE->Q falls give no edge, so no Q arc; setup of a D fall fails even 3.6 ns before the GATE fall (vectors: Q stays high); setup/hold of a D rise and the GATE pulse width are in the Liberty (reports/corners.md) | `make corners`, lib/ovgate__ss_n40C_1v60.lib | issue 16: the tg latch's ratioed write (issue 11, the rows above) loses at ff cold at 0.5 and 0.55 V, and at ss cold at 1.6 V too | tests/test_corners.py::test_cell_works_at_corner[ss_n40C_1v60-ovgate__dlx_tg_4] |
 | latcharray block: timed at every 0.5 V sign-off corner | OpenSTA multi-corner at every 0.5 V sign-off corner (issue 16) | timed at tt_025C_0v50, ss_n40C_0v50, ss_100C_0v50, ff_100C_0v50, ss_n40C_0v45 (setup closes at each, hold met at each); not at ff_n40C_0v50 and ff_n40C_0v55, whose Liberty has no model of the tg cells the array uses (reports/block_latcharray.md) | `python -m ovgate block latcharray` (run by `make`), OpenSTA multi-corner | issue 15 puts every Liberty cell in the array, and the tg clock gates and latches do not work at ff cold (the rows above): a block built of them cannot be signed off there | tests/test_block.py::test_timed_at_every_signoff_corner[latcharray-0v50] |
+| Phase 2: a scan-enable clock gate | a clock gate with a scan enable (GATE or SCE held from the CLK-low phase gates CLK), built, signed off, characterized and compared as the Release 2 gates (request, Phase 2 options) | not built: no cell of the registry has a scan enable (`python -m ovgate list`) | - (no cell to measure) | issue 20: Phase 2 not started | - |
+| Phase 2: hvt sleep variants | sleep variants of the cells on the kit's hvt devices (request, Phase 2 options) | not built: every cell uses nfet_01v8_lvt and pfet_01v8 (no hvt device, no sleep pin) | - (no cell to measure) | issue 20: Phase 2 not started | - |
+| ovgate__dlx_tg_16: the tg transparent latch at drive 16 | the matching transparent latches at drives 4 and 16, beside the clock gates (request, Release 2) | not built: the tg latch is built at drives 1 and 4 (ovgate__dlx_tg_1/4, cells/latch.py) | - (no cell to measure) | issue 20: the latches were built at 1 and 4, the clock gates at 4 and 16 | - |
+| ovgate__dlx_jam_16: the jam transparent latch at drive 16 | the matching transparent latches at drives 4 and 16, beside the clock gates (request, Release 2) | not built: the jam latch is built at drives 1 and 4 (ovgate__dlx_jam_1/4, cells/latch.py) | - (no cell to measure) | issue 20: the latches were built at 1 and 4, the clock gates at 4 and 16 | - |
+| ovgate__dlx_cfb_16: the cfb transparent latch at drive 16 | the matching transparent latches at drives 4 and 16, beside the clock gates (request, Release 2) | not built: the cfb latch is built at drives 1 and 4 (ovgate__dlx_cfb_1/4, cells/latch.py) | - (no cell to measure) | issue 20: the latches were built at 1 and 4, the clock gates at 4 and 16 | - |
+| CI: the committed corner Liberty equals the regenerated one | every committed Liberty file equal to the one regenerated from source on every landing (request, CI) | checked in CI for the two tt files `make` writes (tests/test_liberty.py); the eight other sign-off corner files only `make corners` writes, and CI does not run it (2811 s alone on 2 cores; README, Run times): they were last shown equal by hand | `make corners` (not in CI), lib/ovgate__<corner>.lib | issue 20: `make corners` does not fit a 60-minute CI on 2 cores beside `make` and `make test` | - |
+| ovgate__fill_1/2/4: a stated DC or transient test | cells with no logic get a stated DC or transient test instead of the vector check (request, CI); decap_8 and tap_1 have theirs (tests/test_nologic.py) | none: the fillers are drawn, pass DRC between taps and in the abutment array, and are port-only in lib/ovgate.spice; no figure of theirs is stated or measured | - (no test) | issue 20: not built yet; check/nologic.py's tie bench would serve (inv_2 tied through a filler to the taps; a filler without its nwell floats the inverter's bulk) | - |
 
 The list was started empty on 2026-12-16 (issue 9): the one figure then in doubt, `make` from
 scratch under 6 minutes on 8 cores, was met (README, Run times).
