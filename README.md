@@ -173,17 +173,18 @@ later; our output pfet is 0.84 um against the kit's 1.0 um (CLK->Q rise at 1.8 V
 | XOR of diff/poly/met1 against every cell of sky130_fd_sc_hd and _hdll in 8 orientations | `check/xor_kit.py` | `tests/test_signoff.py` |
 | LEF pins on their drawn shapes; committed LEF = regenerated | `views/lef.py`, `check/lef_layout.py` | `tests/test_lef.py` |
 | extracted RC netlists against the Verilog models under Icarus, typical and slow corner, 0.5 and 1.8 V, full swing | `sim/` | `tests/test_sim.py` |
+| cells with no logic, their stated DC test instead (issue 20): decap_8's capacitance VPWR-VGND and leakage at tt and ss_n40C, 0.5 and 1.8 V, and the tap's well ties (inv_2 between taps: VPWR to the pfet bulk, VGND to the nfet bulk) on the RC extraction, each within 10 % of the figures stated in their datasheets; the decap's leakage = the Liberty's | `check/nologic.py` | `tests/test_nologic.py` |
 | clock gates, latches and the flip-flop: no glitch where the model holds the output (a flip-flop: no transparency), 1 ms hold at 0.5 V, the domino constraint shown by a vector outside it, the ratioed writes at ff cold and hot, models read by Yosys | `sim/vectors.py`, `sim/verify.py`, `char/gates.py` | `tests/test_icg.py` |
 | clock gates' and latches' Liberty: clock-gating and latch attributes, OpenSTA times gated latches with no warning, Yosys maps an inferred latch, one setup and one hold per gate re-bisected within 10 % | `char/liberty.py`, `sim/constraints.py`, `char/spotcheck.py` | `tests/test_liberty_seq.py` |
 | synthesis onto the library alone: a counter and an 8-to-1 mux through Yosys `dfflibmap` + `abc -liberty`, the mapped netlists against the RTL under Icarus, OpenSTA on the mapped counter with no warning; the flip-flop's `ff` group, setup/hold and pulse-width arcs | `char/liberty.py`, `tests/cases/` | `tests/test_synth.py` |
 | Liberty read by OpenSTA and liberty-parser; committed = regenerated; areas = LEF SIZE to 4 decimals; one arc per cell re-simulated within 10 % | `char/` | `tests/test_liberty.py` |
 | sign-off corners (issue 16): every committed corner file read by OpenSTA (no warning) and liberty-parser, areas = LEF; one arc per cell of ss_n40C_0v50 re-simulated within 10 % (a halved delay caught); every cell works at every corner with all the timing groups it has at tt, a failing one `dont_use`; every leakage state resolved, and a relaxing state that leaves its held value gives no number (planted) | `char/corners.py`, `sim/corner.py`, `char/spotcheck.py` | `tests/test_liberty.py`, `tests/test_corners.py` |
 | keeper study: noise margins, overlap, planted faults, vectors; the keeper-strength curve (monotone where physics says, cf faster at equal margin) and late data (no overlap with data on the clock edge, back past the threshold) | `study/` | `tests/test_study.py` |
-| routed block: DRT 0, placement, both DRCs, LVS, STA at both supplies, OpenSTA multi-corner at every sign-off corner (no warning; closing period per corner; hold at every corner); a second run gives the same DEF, SPEF and report | `block/`, `blocks/rowcells/` | `tests/test_block.py` |
-| the latch array from RTL (issue 15): Yosys onto our Liberty only, every Liberty cell in the routed block, each word's latch cell and gate, CTS with clkbuf_16, DRT 0, both DRCs, LVS, setup and hold at 0.5 V with no warning, the routed netlist under Icarus, the extraction under ngspice | `block/rtl.py`, `block/transistor.py`, `blocks/latcharray/` | `tests/test_latcharray.py` |
+| routed block: DRT 0, placement, both DRCs, LVS, STA at both supplies, OpenSTA multi-corner at every sign-off corner (no warning; closing period per corner; hold at every corner); a second run gives the same DEF, SPEF and report; the flow's effort by count (global placement and detailed-router iterations within `flow.EFFORT`, one past each limit fails) | `block/`, `blocks/rowcells/` | `tests/test_block.py` |
+| the latch array from RTL (issue 15): Yosys onto our Liberty only, every Liberty cell in the routed block, each word's latch cell and gate, CTS with clkbuf_16, DRT 0, both DRCs, LVS, setup and hold at 0.5 V with no warning, the routed netlist under Icarus, the extraction under ngspice, the same effort limits | `block/rtl.py`, `block/transistor.py`, `blocks/latcharray/` | `tests/test_latcharray.py` |
 | `make` leaves reports/, lib/, datasheets/ and UNMET.md as committed | Makefile | `tests/test_reports.py` |
 | UNMET.md: a listed test is a strict xfail, nothing else skips or xfails, no `v*` tag while it holds a row | `unmet.py`, `.ci/run` | `tests/test_unmet.py` |
-| damaged copies: spacing below a rule (edited rule table), only contact removed, inner node cut, inputs swapped, a clock gate's enable and clock swapped (LVS and vectors), LEF pin moved, Liberty delay halved, a setup value shifted, routed wire cut (both blocks), a word's enable and clock swapped at its gate in the routed latch array (gate-level simulation), NAND keeper replaced by an inverter (overlap and late-data checks), keeper shrunk, keeper-length sweep on the precharge pfet, an RC capacitor doubled, a floating capacitor, a negative resistor, an inner net's resistors removed, a transparent flip-flop (its slave clocked by the master's phases) | `tests/damage.py` | `tests/test_damage_layout.py`, `test_damage_vectors.py`, `test_lef.py`, `test_liberty.py`, `test_block.py`, `test_latcharray.py`, `test_study.py`, `test_extract.py` |
+| damaged copies: spacing below a rule (edited rule table), only contact removed, inner node cut, inputs swapped, a clock gate's enable and clock swapped (LVS and vectors), LEF pin moved, Liberty delay halved, a setup value shifted, routed wire cut (both blocks), a word's enable and clock swapped at its gate in the routed latch array (gate-level simulation), NAND keeper replaced by an inverter (overlap and late-data checks), keeper shrunk, keeper-length sweep on the precharge pfet, an RC capacitor doubled, a floating capacitor, a negative resistor, an inner net's resistors removed, a transparent flip-flop (its slave clocked by the master's phases), decap_8 11 % larger and smaller and leaking 1.1x the leakage floor either way, the tap row's resistors 11 % larger and smaller, the taps without their contacts | `tests/damage.py`, `check/nologic.py` | `tests/test_damage_layout.py`, `test_damage_vectors.py`, `test_lef.py`, `test_liberty.py`, `test_block.py`, `test_latcharray.py`, `test_study.py`, `test_extract.py`, `test_nologic.py` |
 | margins of the clock gates and latches: lowest supply (bisection, period scaled with the cell's own delay) beside dlclkp_1/4, the clock stopped high for 1 s, charge sharing on the domino gates, the minimum CLK high phase, keeper and feedback strength (weaker, and stronger for the ratioed writes) at tt/ss/ff, -40 and 100 C | `char/margins.py` (`make margins`) | `tests/test_margins.py` (tt only: re-judged bound, planted faults) |
 | bad input: unknown cell, broken rule value, missing tool (nothing built is lost) | `__main__.py`, `tools.py`, `rules.py` | `tests/test_errors.py` |
 
@@ -194,11 +195,66 @@ a row in it fails CI. It started empty; it now holds the tg cells' write at ff_n
 (issue 13) the same cells failing at 0.5 V at tt and ff, -40 C, on the margins bench whose period
 scales with their own delay, and over mismatch; (issue 16) the tg cells left out of three
 sign-off corners' Liberty, held-state leakage unresolved at ss cold below 1 V, and the latch array untimed at the two ff cold corners
-(its tg cells have no model there).
+(its tg cells have no model there); (issue 20) what of the request is not built: Phase 2's
+scan-enable clock gate and hvt sleep variants, the transparent latches at drive 16, CI's check
+that the eight corner Liberty files only `make corners` writes equal the regenerated ones, and
+the fillers' stated DC test.
+
+The tests write into their own `tmp_path` (issue 20): the stages' functions a test calls take a
+work folder (placement, the vector check, the spot checks, the datasheets, a corner session),
+and the results the pytest-xdist workers of one run share (`conftest.once_per_run`) are cached
+in that run's pytest base folder. What still reaches build/ from a test is a stage's own product
+where it is missing: the sim stage's results of a corner (`tests/simrun.py`, pytest run alone on
+a fresh build, once per run) and the canonical copy of an extraction (`sim/netlist.py`, written
+atomically), besides the keeper study's sessions (`tests/test_study.py`). No test passes or
+fails on wall-clock time: run times are the figures below (Run times), limits are counts.
 
 A rule edited below its DRM value is drawn anyway, with a warning naming the rule, so that
 both DRC decks report it with its rule id and a coordinate; a value that is not a number
 stops the draw before anything is written.
+
+## Cells with no logic (issue 20)
+
+The request gives the cells with no logic "a stated DC or transient test" instead of the vector
+check. `check/nologic.py` states decap_8's and tap_1's figures (shown in their datasheets) and
+`tests/test_nologic.py` re-measures them on the Magic RC extraction, in one ngspice session (a
+circuit at tt 25 C and one at ss -40 C, each at 0.5 and 1.8 V: the typical and the slower slow
+corner of each supply, as the sim stage names them), each within 10 %:
+
+| figure | tt_025C_0v50 | tt_025C_1v80 | ss_n40C_0v50 | ss_n40C_1v80 |
+|---|---|---|---|---|
+| decap_8 capacitance VPWR-VGND | 33.6 fF | 58.9 fF | 32.2 fF | 59.1 fF |
+| decap_8 leakage | below 1e-16 A | below 1e-16 A | below 1e-16 A | below 1e-16 A |
+| tap_1: VPWR to inv_2's pfet bulk (nwell) | 450 Ohm | 450 Ohm | 450 Ohm | 450 Ohm |
+| tap_1: VGND to inv_2's nfet bulk (substrate) | 1558 Ohm | 1558 Ohm | 1558 Ohm | 1558 Ohm |
+
+- decap_8's capacitance is the small-signal one at its DC bias (`ac` at 1 MHz, VPB on VPWR and VNB
+  on VGND as in a row): at 0.5 V it gives 57 % of its 1.8 V value, its MOS gates there near their
+  thresholds. Its leakage is the DC current it returns through VGND and VNB: below 1e-30 A. The
+  kit's models carry no gate tunnelling (igcmod = igbmod = 0), each device has its source, drain
+  and bulk on one net, and Magic extracts no nwell diode: the decap leaks nothing the models know.
+  The Liberty said otherwise: 3.15e-07 nW at tt 0.5 V and 7.444e-06 nW at 1.8 V, where every
+  corner file said 0. That was rounding: the sim stage's leakage `.op` read the supply current on
+  the RC extraction, and a double holding a node near VPWR resolves it to 1e-16 V, which through
+  Magic's 0.1 Ohm rail resistors is 1e-15 A (with an ammeter on each pin the supply side read
+  1.0e-15 A at 0.5 V and 2.1e-15 A at 1.8 V at every corner and temperature, the capacitance-only
+  extraction and the ground side below 1e-17 A). The leakage `.op` now runs on the
+  capacitance-only extraction, as the sign-off corners' already did: the decap reads 0 in both tt
+  files, and the other cells' leakage moved by up to 1.6 % (nand2_2, state 0 at 1.8 V: 6.6e-15 A),
+  most by under 0.1 %, with the Liberty's internal power (leakage subtracted) in its 4th digit.
+- tap_1's ties: inv_2 between two taps (`placement.between_taps`), flattened and without the
+  VPB/VNB labels (with them Magic's resistance extractor crashes on the ports the taps short,
+  "Ports VPB and VPWR are electrically shorted"), extracted with resistance: Magic gives the
+  nwell and substrate sheet resistance from the taps' contacts to each device's bulk. Each bulk
+  node becomes a port of a copy of the netlist and is held 1 mV past its rail (reverse bias):
+  the current gives the resistance, the same at every corner (the extraction's resistors).
+- Caught by the same checks, at every corner (damaged copies, listed at the end of each run):
+  decap_8 with its devices' widths, areas and perimeters and its capacitors 11 % larger and
+  smaller (capacitance off by 11.1-11.5 %), a current source of 1.1x the leakage floor inside it
+  either way (the floor itself: 0.9x passes); the row's resistors 11 % larger and smaller; the
+  row built from a tap without its contacts (both bulks float: 1e11-1e15 Ohm). The decap's
+  leakage agrees with the Liberty's at tt 0.5 and 1.8 V and ss_n40C_0v50 (the agreement check
+  fails a step past 10 % either way and a figure past the floor).
 
 ## Extraction (issue 10)
 
@@ -645,7 +701,9 @@ between 1.4 and 12 when a run started, up to 30 during one): medians where runs 
 | kit compare alone (12 FO4 pairs, 2 leakage decks, 3 pfet-length decks: 17 sessions) | 8 | 66-81 s; its 0.5 V session alone took 250 s before |
 | kit compare now (9 FO4 pairs and dfxtp_1, 4 sessions: one per corner; `/usr/bin/time`, 3 runs each, load average 6-22) | 8 | 70-94 s, **130, 141, 145 s of CPU** with the flip-flop (117 s without it), against 84-141 s and **237, 276, 286 s of CPU** for the 23 batch sessions before it (ours and the kit's FO4 in one circuit, every device's leakage currents echoed one `@` lookup at a time) |
 | routed block: place, route, merge, both DRCs, LVS, STA | 8 | 15-52 s (load) |
-| the latch array's flow alone (`python -m ovgate block latcharray`: synthesis, place and route with CTS, merge, both DRCs, LVS, STA, gate-level simulation; one thread) | 1 | 50 s wall, 50 s of CPU (of it: openroad 30, KLayout DRC 8, Magic DRC 7, extraction + LVS 3, Yosys 0.3, OpenSTA 0.1, Icarus 0.05 s); 115 s with coupling in the LVS extraction |
+| the same, `flow.flow("rowcells")` alone into a scratch folder (issue 20: these are figures, no test judges them; tests/test_block.py limits the flow's iterations) | 1 | **10.6 s** wall, median of 5 (10.4-14.5 s), 11.5 s of CPU |
+| the latch array's flow alone (`python -m ovgate block latcharray`: synthesis, place and route with CTS, merge, both DRCs, LVS, STA, gate-level simulation; one thread) | 1 | **51.7 s** wall, median of 5 (49.5-54.4 s; issue 20, the multi-corner STA included), 52.9 s of CPU; before: 50 s wall, 50 s of CPU (of it: openroad 30, KLayout DRC 8, Magic DRC 7, extraction + LVS 3, Yosys 0.3, OpenSTA 0.1, Icarus 0.05 s); 115 s with coupling in the LVS extraction |
+| `tests/test_nologic.py` alone (issue 20: two Magic extractions of the tap row, one ngspice session of two circuits, 12 tests) | 1 | **3.3 s** wall, median of 5 (2.8-3.5 s), 3.6 s of CPU; under `-n 2` each worker that draws one of its tests measures once: at most about 7 s of CPU added to `make test` |
 | its transistor-level stage (`--spice`: Magic extraction with coupling, then one ngspice session of 26 us at tt 0.5 V: 3400 devices, 30 000 capacitors, KLU) | 1 | 115-164 s of CPU (extraction 75, ngspice 40-88, load); ngspice's default solver (Sparse) took 10x KLU's time on the bench's operating point, and a first version (Sparse, decaps kept, 20 ns step) 12 min |
 | `make test`'s latch-array tests (results read from build/, the swapped-gate netlist simulated, the cut wire through LVS) | 2 | 15 s wall, 23 s of CPU with `tests/test_block.py` and `tests/test_synth.py` |
 | `make` from scratch, Release 1 (14 cells; everything above, datasheets, characterization and kit-compare reports) | 8 | **243, 255, 284, 292, 305, 310, 490, 563 s: median 299 s** (8 runs; the 490 and 563 s runs shared the machine with another engineer's long ngspice runs, load average 13-22) |
