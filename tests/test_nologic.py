@@ -1,7 +1,7 @@
 """The cells with no logic get a stated DC test instead of the vector check (the request; issue
-20): decap_8's capacitance and leakage and the tap's well ties, stated in ovgate/check/nologic.py
-and the two datasheets, re-measured on the Magic RC extraction at typical and slow corners of
-both supplies, all in one ngspice session in a scratch folder. Copies just past each limit, on
+20): the capacitance VPWR-VGND and leakage of decap_8 and the fillers and the tap's well ties,
+stated in ovgate/check/nologic.py and their datasheets, re-measured on the Magic RC extraction at
+typical and slow corners of both supplies, all in one ngspice session in a scratch folder. Copies just past each limit, on
 each side, fail the same check; the decap's leakage agrees with the Liberty's."""
 import pytest
 from liberty.parser import parse_liberty
@@ -18,39 +18,44 @@ def measured(tmp_path_factory):
     return {label: {c: got[c][label] for c in nologic.CORNERS} for label in got[nologic.CORNERS[0]]}
 
 
-def test_decap_capacitance_and_leakage_as_stated(measured):
-    assert nologic.fails(measured["decap"]) == []
+@pytest.mark.parametrize("cell", nologic.CAP)
+def test_capacitance_and_leakage_as_stated(measured, cell):
+    assert nologic.fails(measured[cell], cell) == []
 
 
 def test_tap_ties_the_wells_as_stated(measured):
-    assert nologic.fails(measured["row"]) == []
+    assert nologic.fails(measured["row"], nologic.TAP) == []
 
 
-def _damage(label, what, figure, per_corner):
-    return pytest.param(label, figure, per_corner, id=label.replace(" ", "-"),
+def _damage(cell, label, what, figure, per_corner):
+    return pytest.param(cell, label, figure, per_corner, id=label.replace(" ", "-"),
                         marks=pytest.mark.damage(what, f"stated DC test ({figure}, tests/test_nologic.py)"))
 
 
 DAMAGED = [
-    _damage("decap C+11%", "decap_8 with its devices and capacitors 11 % larger", "capacitance", 1),
-    _damage("decap C-11%", "decap_8 with its devices and capacitors 11 % smaller", "capacitance", 1),
-    _damage("decap leaking 1.1 floor", "decap_8 leaking 1.1x the leakage floor, VPWR to VGND", "leakage", 1),
-    _damage("decap leaking -1.1 floor", "decap_8 leaking 1.1x the leakage floor, VGND to VPWR", "leakage", 1),
-    _damage("row R+11%", "inv_2 between taps with every resistor 11 % larger", "bulk", 2),
-    _damage("row R-11%", "inv_2 between taps with every resistor 11 % smaller", "bulk", 2),
-    _damage("row untied", "the taps' contacts removed (inv_2 between taps)", "bulk", 2),
+    *(_damage(cell, f"{cell} {d}", f"{cell} with its capacitors (and devices' widths, areas and perimeters) "
+              f"{abs(f - 1) * 100:.0f} % {'larger' if f > 1 else 'smaller'}", "capacitance", 1)
+      for cell in nologic.CAP for d, f in nologic.SCALED.items()),
+    *(_damage(cell, f"{cell} {d}", f"{cell} leaking {abs(f):g}x the leakage floor, "
+              f"{'VPWR to VGND' if f > 0 else 'VGND to VPWR'}", "leakage", 1)
+      for cell in nologic.CAP for d, f in nologic.LEAKS.items() if abs(f) > 1),
+    _damage(nologic.TAP, "row R+11%", "inv_2 between taps with every resistor 11 % larger", "bulk", 2),
+    _damage(nologic.TAP, "row R-11%", "inv_2 between taps with every resistor 11 % smaller", "bulk", 2),
+    _damage(nologic.TAP, "row untied", "the taps' contacts removed (inv_2 between taps)", "bulk", 2),
 ]
 
 
-@pytest.mark.parametrize("label, figure, per_corner", DAMAGED)
-def test_copy_past_a_limit_fails(measured, label, figure, per_corner):
+@pytest.mark.parametrize("cell, label, figure, per_corner", DAMAGED)
+def test_copy_past_a_limit_fails(measured, cell, label, figure, per_corner):
     """Each damaged copy fails at every corner, on the figure it moves and no other."""
-    fails = nologic.fails(measured[label])
+    fails = nologic.fails(measured[label], cell)
     assert len(fails) == per_corner * len(nologic.CORNERS) and all(figure in f for f in fails), fails
 
 
-def test_leak_just_inside_the_floor_passes(measured):
-    assert nologic.fails(measured["decap leaking 0.9 floor"]) == []
+@pytest.mark.parametrize("cell", nologic.CAP)
+def test_leak_just_inside_the_floor_passes(measured, cell):
+    inside = [d for d, f in nologic.LEAKS.items() if abs(f) < 1]
+    assert inside and all(nologic.fails(measured[f"{cell} {d}"], cell) == [] for d in inside)
 
 
 def _liberty_leak(corner):
@@ -65,7 +70,7 @@ def test_decap_leakage_agrees_with_liberty(measured):
     the re-measured one, both as recorded (0 below the floor)."""
     lib = {c: _liberty_leak(c) for c in nologic.CORNERS if (paths.LIB / f"ovgate__{c}.lib").exists()}
     assert sorted(lib) == ["ss_n40C_0v50", "tt_025C_0v50", "tt_025C_1v80"], lib
-    assert nologic.leak_disagreements(measured["decap"], lib, "Liberty") == []
+    assert nologic.leak_disagreements(measured[nologic.DECAP], lib, "Liberty") == []
 
 
 def test_leakage_agreement_fails_just_past_its_tolerance():

@@ -153,15 +153,14 @@ def context(cell, results):
             val = {v: by_v[v]["values"][f"leak/{cell}/{k}"] * v * 1e12 for v in by_v}
             leakage.append((liberty.when(s) or "(no inputs)", num(val[0.5]), num(val[1.8])))
     simulated = e["kind"] in simcorner.VECTOR_KINDS + simcorner.LEAK_KINDS
-    ctx["source"] = "Area from the drawn cell boundary; no transistors" + (
-        ": its ties are measured in a row with an inverter (above)." if e["kind"] == "tap" else ", nothing to simulate.") \
+    ctx["source"] = "Area from the drawn cell boundary; no transistors" + UNSIMULATED.get(e["kind"], ", nothing to simulate.") \
         if not simulated else (
         f"`python -m ovgate sim`: one ngspice session per corner on the Magic RC extraction "
         f"`build/ext/{cell}/{cell}_rc.spice` (kit models, corners {', '.join(results)}); results in "
         "`build/sim/<corner>/results.json`. Area from the drawn cell boundary. "
         + ("Leakage: each state it may hold, written and then held in a transient with gmin 1e-18."
            if leakage and sequential else "Leakage: `.op` per input state with gmin 1e-18." if leakage else ""))
-    ctx["extra"] += signoff_section(cell, signoff_points()) + stated_section(e["kind"])
+    ctx["extra"] += signoff_section(cell, signoff_points()) + stated_section(cell, e["kind"])
     ctx.update(pins=md_table(["pin", "direction", "capacitance 0.5 V (fF)", "capacitance 1.8 V (fF)"], pins),
                delays=md_table(heads, delays) if delays else "",
                leakage=md_table(["state", "0.5 V (pW)", "1.8 V (pW)"], leakage) if leakage else "")
@@ -251,19 +250,30 @@ def signoff_points():
     return out
 
 
-def stated_section(kind):
+# a cell without transistors: where its figures come from
+UNSIMULATED = {"tap": ": its ties are measured in a row with an inverter (above).",
+               "fill": ": its capacitance and leakage between the rails are measured on its extraction (above)."}
+# why a cell between the rails leaks nothing
+NOTHING_LEAKS = {
+    "decap": "The kit's models have no gate tunnelling and each device's source, drain and bulk sit on one net: "
+             "nothing leaks.",
+    "fill": "No devices: its extraction (the test's own: `make` extracts only the cells LVS checks) is six linear "
+            "capacitors among its four ports, the same at every corner (between the rails: VPWR to the substrate, the "
+            "nwell to the substrate, VGND to the nwell, rail to rail), and nothing conducts between them."}
+
+
+def stated_section(cell, kind):
     """Markdown: the stated DC figures of a cell with no logic (check/nologic.py), which
     tests/test_nologic.py re-measures, or "" for any other cell."""
     head = ["## Stated DC figures", "",
             f"Re-measured by `tests/test_nologic.py` on the Magic RC extraction (check/nologic.py), within "
             f"{nologic.TOLERANCE * 100:g} % of these; copies just past each limit fail the same check.", ""]
-    if kind == "decap":
+    if cell in nologic.CAP:
         rows = [(c, num(ngspice.CORNERS[c][2]), num(cap * 1e15), f"below {nologic.LEAK_FLOOR:g} A (0)")
-                for c, cap in nologic.DECAP_CAP.items()]
+                for c, cap in nologic.CAP[cell].items()]
         return "\n".join(head + [
             f"Capacitance VPWR-VGND: small-signal, `ac` at {nologic.AC_FREQ / 1e6:g} MHz on the DC bias, VPB on "
-            "VPWR and VNB on VGND. Leakage: `.op`, the current returned through VGND and VNB. The kit's models "
-            "have no gate tunnelling and each device's source, drain and bulk sit on one net: nothing leaks.", "",
+            "VPWR and VNB on VGND. Leakage: `.op`, the current returned through VGND and VNB. " + NOTHING_LEAKS[kind], "",
             md_table(["corner", "VPWR (V)", "capacitance (fF)", "leakage"], rows), ""])
     if kind == "tap":
         rows = [(rail, f"{nologic.BULK[rail]} bulk ({'nwell' if rail == 'VPWR' else 'substrate'})", num(r))

@@ -1,17 +1,23 @@
 """The stated DC figures of the cells with no logic (the request: "only cells with no logic get a
 stated DC or transient test instead" of the vector check against a Verilog model).
 
-decap_8, on its Magic RC extraction at the sim stage's typical and slower slow corner of each
-supply: its capacitance between VPWR and VGND (VPB on VPWR, VNB on VGND, as in a row), the
-small-signal one at its DC bias (`ac` at AC_FREQ: C = Im(I) / (2 pi f)), and its leakage, the
-DC current it returns through VGND and VNB (`.op` at the sim stage's leakage options). The
-leakage is read on the ground side: a double holding a node near VPWR resolves it to 1e-16 V,
-which through Magic's 0.1 Ohm rail resistors is 1e-15 A of rounding (the supply-side reading of
-the RC extraction gives 1.0e-15 A at 0.5 V and 2.1e-15 A at 1.8 V at every corner, where the
-ground side and the capacitance-only extraction read below 1e-17 A); near 0 V it is exact. The
-kit's models carry no gate tunnelling (igcmod = igbmod = 0), both devices have their source on
-their drain and their bulk on that net, and Magic extracts no nwell diode: the decap leaks
-nothing the models know, stated as below sim.corner.LEAK_FLOOR, what the Liberty records as 0.
+decap_8 and the fillers (CAP: the cells between the rails alone), on their Magic RC extraction
+at the sim stage's typical and slower slow corner of each supply: the capacitance between VPWR
+and VGND (VPB on VPWR, VNB on VGND, as in a row), the small-signal one at the DC bias (`ac` at
+AC_FREQ: C = Im(I) / (2 pi f)), and the leakage, the DC current returned through VGND and VNB
+(`.op` at the sim stage's leakage options). decap_8's leakage is read on the ground side: a
+double holding a node near VPWR resolves it to 1e-16 V, which through Magic's 0.1 Ohm rail
+resistors is 1e-15 A of rounding (the supply-side reading of the RC extraction gives 1.0e-15 A
+at 0.5 V and 2.1e-15 A at 1.8 V at every corner, where the ground side and the capacitance-only
+extraction read below 1e-17 A); near 0 V it is exact. The kit's models carry no gate
+tunnelling (igcmod = igbmod = 0), both devices have their source on their drain and their bulk
+on that net, and Magic extracts no nwell diode: the decap leaks nothing the models know, stated
+as below sim.corner.LEAK_FLOOR, what the Liberty records as 0.
+The fillers have no devices (make extracts only the cells LVS checks: they are extracted in the
+work folder): their RC extraction is six linear capacitors among the four ports and no resistor,
+so their capacitance is the same at every corner and supply, and nothing conducts between the
+rails. Their capacitance VPWR-VGND is small (0.3-1 fF) but exact in the simulation: VPWR to the
+substrate, the nwell to the substrate, VGND to the nwell and rail to rail.
 
 tap_1, on the RC extraction of inv_2 between two taps (placement.between_taps), flattened and
 without the VPB/VNB labels (with them Magic's resistance extractor crashes on the shorted ports,
@@ -23,14 +29,14 @@ every junction on it). Without the tap's contacts the bulk floats and the resist
 a reverse junction.
 
 tests/test_nologic.py measures all of it in one ngspice session (measure), with copies just past
-each limit (`scaled`, `leaking`, the untied row), and judges them with `fails`.
+each limit (SCALED, LEAKS, the untied row), and judges them with `fails`.
 """
 import math
 import re
 
 import klayout.db as db
 
-from .. import paths, placement
+from .. import cells, paths, placement
 from ..extract import extract
 from ..rules import LAYERS
 from ..sim import netlist, ngspice
@@ -43,8 +49,13 @@ DECAP, TAP, ROW_CELL = "ovgate__decap_8", "ovgate__tap_1", "ovgate__inv_2"
 TOLERANCE = 0.10            # of a stated figure, as the spot checks' (char/spotcheck.py)
 AC_FREQ = 1e6               # Hz: 1e-4 of the extraction's RC corner (400 Ohm, 60 fF: 7 GHz)
 TIE_PROBE = 1e-3            # V between a bulk node and its rail
-# stated: decap_8's capacitance (F) per corner; it leaks below LEAK_FLOOR (A) at each
-DECAP_CAP = {"tt_025C_0v50": 33.6e-15, "tt_025C_1v80": 58.9e-15, "ss_n40C_0v50": 32.2e-15, "ss_n40C_1v80": 59.1e-15}
+# stated: the capacitance VPWR-VGND (F) per corner of each cell between the rails alone; each
+# leaks below LEAK_FLOOR (A) at each. The fillers' are linear capacitors: one figure a cell.
+CAP = {DECAP: {"tt_025C_0v50": 33.6e-15, "tt_025C_1v80": 58.9e-15, "ss_n40C_0v50": 32.2e-15, "ss_n40C_1v80": 59.1e-15},
+       **{f: dict.fromkeys(CORNERS, c) for f, c in (("ovgate__fill_1", 0.319e-15), ("ovgate__fill_2", 0.532e-15),
+                                                      ("ovgate__fill_4", 0.959e-15))}}
+SCALED = {"C+11%": 1.11, "C-11%": 0.89}     # damaged copies' scale: just past TOLERANCE each way
+LEAKS = {"leaking 1.1 floor": 1.1, "leaking -1.1 floor": -1.1, "leaking 0.9 floor": 0.9}   # x LEAK_FLOOR
 # stated: the tap's ties in the row, Ohm from the rail's port to the device bulk it reaches
 TIES = {"VPWR": 450.0, "VGND": 1558.0}
 BULK = {"VPWR": "pfet", "VGND": "nfet"}       # the device whose bulk each rail ties
@@ -118,18 +129,28 @@ def probed(text, name):
     return re.sub(r"^(\.subckt\s+)\S+(.*)$", rf"\g<1>{name}\2 {' '.join(PORT.values())}", text, count=1, flags=re.M)
 
 
-def decap_variants():
-    """{label: netlist text} of decap_8: as extracted, scaled just past TOLERANCE both ways, and
-    leaking just past LEAK_FLOOR both ways and just inside it."""
-    p = paths.BUILD / "ext" / DECAP / f"{DECAP}_rc.spice"
+def rc_netlist(cell, wd):
+    """The RC extraction of a cell in CAP: the extract stage's, or for a cell LVS does not check
+    (a filler: make does not extract it) its own in wd."""
+    if cells.get(cell)["kind"] not in cells.WITH_DEVICES:
+        return extract(cell, outdir=wd / cell)[1]
+    p = paths.BUILD / "ext" / cell / f"{cell}_rc.spice"
     if not p.exists():
-        raise FlowError(f"{DECAP}: no RC extraction {p}; run 'python -m ovgate extract {DECAP}'")
-    text = p.read_text()
-    out = {"decap": renamed(text, "decap")}
-    for label, f in (("decap C+11%", 1.11), ("decap C-11%", 0.89)):
-        out[label] = scaled(text, f"decap_{len(out)}", f, "C")
-    for label, f in (("decap leaking 1.1 floor", 1.1), ("decap leaking -1.1 floor", -1.1), ("decap leaking 0.9 floor", 0.9)):
-        out[label] = leaking(text, f"decap_{len(out)}", f * LEAK_FLOOR)
+        raise FlowError(f"{cell}: no RC extraction {p}; run 'python -m ovgate extract {cell}'")
+    return p
+
+
+def rail_variants(wd):
+    """{label: netlist text} of each cell in CAP, labelled by its name and the damage: as
+    extracted, scaled by SCALED and leaking by LEAKS."""
+    out = {}
+    for cell in CAP:
+        text = rc_netlist(cell, wd).read_text()
+        out[cell] = renamed(text, f"rail_{len(out)}")
+        for damage, f in SCALED.items():
+            out[f"{cell} {damage}"] = scaled(text, f"rail_{len(out)}", f, "C")
+        for damage, f in LEAKS.items():
+            out[f"{cell} {damage}"] = leaking(text, f"rail_{len(out)}", f * LEAK_FLOOR)
     return out
 
 
@@ -151,10 +172,10 @@ def row_variants(wd):
 def measure(wd):
     """One ngspice session in wd, a circuit per model section and temperature with every variant at
     each of its supplies: {corner: {label: {figure: value}}}; figures cap (F) and leak (A) of a
-    decap, VPWR and VGND (tie Ohm) of a row."""
-    decaps, rows = decap_variants(), row_variants(wd)
+    cell between the rails, VPWR and VGND (tie Ohm) of a row."""
+    rails, rows = rail_variants(wd), row_variants(wd)
     files = {}
-    for label, text in list(decaps.items()) + list(rows.items()):
+    for label, text in list(rails.items()) + list(rows.items()):
         files[label] = wd / f"{_subckt(text)}.spice"
         files[label].write_text(text)
     groups = {}
@@ -172,7 +193,7 @@ def measure(wd):
                     i, sub = len(keys), _subckt(p.read_text())
                     keys.append((c, label))
                     d.includes.add(p)
-                    if label in decaps:         # its supply through an ammeter, its ground through two
+                    if label in rails:          # its supply through an ammeter, its ground through two
                         d.lines += [f"Vp{i} s{j} p{i} 0", f"Vg{i} g{i} 0 0", f"Vb{i} b{i} 0 0",
                                     netlist.instance(i, sub, netlist.ports(p, sub), dict(VPWR=f"p{i}", VPB=f"p{i}", VGND=f"g{i}", VNB=f"b{i}"))]
                         op += [f"let lk{i} = i(Vg{i}) + i(Vb{i})", f'echo "RESULT i={i} k=leak v=$&lk{i}"']
@@ -199,17 +220,18 @@ def _off(x, ref):
     return None if err <= TOLERANCE else f"x{x / ref:.4g} of the stated {ref:.4g}, tolerance {TOLERANCE:.0%}"
 
 
-def fails(measured):
-    """Failure strings of one variant's figures, {corner: {figure: value}}, against the stated ones."""
+def fails(measured, cell):
+    """Failure strings of one variant of `cell` (TAP: of the row), its figures {corner: {figure:
+    value}}, against the stated ones."""
     out = []
     for c, fig in sorted(measured.items()):
-        if "cap" in fig and (why := _off(fig["cap"] * 1e15, DECAP_CAP[c] * 1e15)):
-            out.append(f"{DECAP} at {c}: capacitance VPWR-VGND {fig['cap'] * 1e15:.4g} fF ({why})")
+        if "cap" in fig and (why := _off(fig["cap"] * 1e15, CAP[cell][c] * 1e15)):
+            out.append(f"{cell} at {c}: capacitance VPWR-VGND {fig['cap'] * 1e15:.4g} fF ({why})")
         if "leak" in fig and abs(fig["leak"]) > LEAK_FLOOR:
-            out.append(f"{DECAP} at {c}: leakage {fig['leak']:.3g} A, stated below {LEAK_FLOOR:g} A")
+            out.append(f"{cell} at {c}: leakage {fig['leak']:.3g} A, stated below {LEAK_FLOOR:g} A")
         for rail in TIES:
             if rail in fig and (why := _off(fig[rail], TIES[rail])):
-                out.append(f"{TAP} at {c}: {rail} to the {BULK[rail]} bulk {fig[rail]:.4g} Ohm ({why})")
+                out.append(f"{cell} at {c}: {rail} to the {BULK[rail]} bulk {fig[rail]:.4g} Ohm ({why})")
     return out
 
 
