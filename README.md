@@ -173,7 +173,7 @@ later; our output pfet is 0.84 um against the kit's 1.0 um (CLK->Q rise at 1.8 V
 | XOR of diff/poly/met1 against every cell of sky130_fd_sc_hd and _hdll in 8 orientations | `check/xor_kit.py` | `tests/test_signoff.py` |
 | LEF pins on their drawn shapes; committed LEF = regenerated | `views/lef.py`, `check/lef_layout.py` | `tests/test_lef.py` |
 | extracted RC netlists against the Verilog models under Icarus, typical and slow corner, 0.5 and 1.8 V, full swing | `sim/` | `tests/test_sim.py` |
-| cells with no logic, their stated DC test instead (issue 20): decap_8's capacitance VPWR-VGND and leakage at tt and ss_n40C, 0.5 and 1.8 V, and the tap's well ties (inv_2 between taps: VPWR to the pfet bulk, VGND to the nfet bulk) on the RC extraction, each within 10 % of the figures stated in their datasheets; the decap's leakage = the Liberty's | `check/nologic.py` | `tests/test_nologic.py` |
+| cells with no logic, their stated DC test instead (issue 20): the capacitance VPWR-VGND and leakage of decap_8 and fill_1/2/4 (the fillers extracted by the test) at tt and ss_n40C, 0.5 and 1.8 V, and the tap's well ties (inv_2 between taps: VPWR to the pfet bulk, VGND to the nfet bulk) on the RC extraction, each within 10 % of the figures stated in their datasheets, the leakage below the floor; the decap's leakage = the Liberty's | `check/nologic.py` | `tests/test_nologic.py` |
 | clock gates, latches and the flip-flop: no glitch where the model holds the output (a flip-flop: no transparency), 1 ms hold at 0.5 V, the domino constraint shown by a vector outside it, the ratioed writes at ff cold and hot, models read by Yosys | `sim/vectors.py`, `sim/verify.py`, `char/gates.py` | `tests/test_icg.py` |
 | clock gates' and latches' Liberty: clock-gating and latch attributes, OpenSTA times gated latches with no warning, Yosys maps an inferred latch, one setup and one hold per gate re-bisected within 10 % | `char/liberty.py`, `sim/constraints.py`, `char/spotcheck.py` | `tests/test_liberty_seq.py` |
 | synthesis onto the library alone: a counter and an 8-to-1 mux through Yosys `dfflibmap` + `abc -liberty`, the mapped netlists against the RTL under Icarus, OpenSTA on the mapped counter with no warning; the flip-flop's `ff` group, setup/hold and pulse-width arcs | `char/liberty.py`, `tests/cases/` | `tests/test_synth.py` |
@@ -184,7 +184,7 @@ later; our output pfet is 0.84 um against the kit's 1.0 um (CLK->Q rise at 1.8 V
 | the latch array from RTL (issue 15): Yosys onto our Liberty only, every Liberty cell in the routed block, each word's latch cell and gate, CTS with clkbuf_16, DRT 0, both DRCs, LVS, setup and hold at 0.5 V with no warning, the routed netlist under Icarus, the extraction under ngspice, the same effort limits | `block/rtl.py`, `block/transistor.py`, `blocks/latcharray/` | `tests/test_latcharray.py` |
 | `make` leaves reports/, lib/, datasheets/ and UNMET.md as committed | Makefile | `tests/test_reports.py` |
 | UNMET.md: a listed test is a strict xfail, nothing else skips or xfails, no `v*` tag while it holds a row | `unmet.py`, `.ci/run` | `tests/test_unmet.py` |
-| damaged copies: spacing below a rule (edited rule table), only contact removed, inner node cut, inputs swapped, a clock gate's enable and clock swapped (LVS and vectors), LEF pin moved, Liberty delay halved, a setup value shifted, routed wire cut (both blocks), a word's enable and clock swapped at its gate in the routed latch array (gate-level simulation), NAND keeper replaced by an inverter (overlap and late-data checks), keeper shrunk, keeper-length sweep on the precharge pfet, an RC capacitor doubled, a floating capacitor, a negative resistor, an inner net's resistors removed, a transparent flip-flop (its slave clocked by the master's phases), decap_8 11 % larger and smaller and leaking 1.1x the leakage floor either way, the tap row's resistors 11 % larger and smaller, the taps without their contacts | `tests/damage.py`, `check/nologic.py` | `tests/test_damage_layout.py`, `test_damage_vectors.py`, `test_lef.py`, `test_liberty.py`, `test_block.py`, `test_latcharray.py`, `test_study.py`, `test_extract.py`, `test_nologic.py` |
+| damaged copies: spacing below a rule (edited rule table), only contact removed, inner node cut, inputs swapped, a clock gate's enable and clock swapped (LVS and vectors), LEF pin moved, Liberty delay halved, a setup value shifted, routed wire cut (both blocks), a word's enable and clock swapped at its gate in the routed latch array (gate-level simulation), NAND keeper replaced by an inverter (overlap and late-data checks), keeper shrunk, keeper-length sweep on the precharge pfet, an RC capacitor doubled, a floating capacitor, a negative resistor, an inner net's resistors removed, a transparent flip-flop (its slave clocked by the master's phases), decap_8 and each filler 11 % larger and smaller and leaking 1.1x the leakage floor either way, the tap row's resistors 11 % larger and smaller, the taps without their contacts | `tests/damage.py`, `check/nologic.py` | `tests/test_damage_layout.py`, `test_damage_vectors.py`, `test_lef.py`, `test_liberty.py`, `test_block.py`, `test_latcharray.py`, `test_study.py`, `test_extract.py`, `test_nologic.py` |
 | margins of the clock gates and latches: lowest supply (bisection, period scaled with the cell's own delay) beside dlclkp_1/4, the clock stopped high for 1 s, charge sharing on the domino gates, the minimum CLK high phase, keeper and feedback strength (weaker, and stronger for the ratioed writes) at tt/ss/ff, -40 and 100 C | `char/margins.py` (`make margins`) | `tests/test_margins.py` (tt only: re-judged bound, planted faults) |
 | bad input: unknown cell, broken rule value, missing tool (nothing built is lost) | `__main__.py`, `tools.py`, `rules.py` | `tests/test_errors.py` |
 
@@ -196,9 +196,8 @@ a row in it fails CI. It started empty; it now holds the tg cells' write at ff_n
 scales with their own delay, and over mismatch; (issue 16) the tg cells left out of three
 sign-off corners' Liberty, held-state leakage unresolved at ss cold below 1 V, and the latch array untimed at the two ff cold corners
 (its tg cells have no model there); (issue 20) what of the request is not built: Phase 2's
-scan-enable clock gate and hvt sleep variants, the transparent latches at drive 16, CI's check
-that the eight corner Liberty files only `make corners` writes equal the regenerated ones, and
-the fillers' stated DC test.
+scan-enable clock gate and hvt sleep variants, the transparent latches at drive 16, and CI's
+check that the eight corner Liberty files only `make corners` writes equal the regenerated ones.
 
 The tests write into their own `tmp_path` (issue 20): the stages' functions a test calls take a
 work folder (placement, the vector check, the spot checks, the datasheets, a corner session),
@@ -216,15 +215,20 @@ stops the draw before anything is written.
 ## Cells with no logic (issue 20)
 
 The request gives the cells with no logic "a stated DC or transient test" instead of the vector
-check. `check/nologic.py` states decap_8's and tap_1's figures (shown in their datasheets) and
-`tests/test_nologic.py` re-measures them on the Magic RC extraction, in one ngspice session (a
-circuit at tt 25 C and one at ss -40 C, each at 0.5 and 1.8 V: the typical and the slower slow
-corner of each supply, as the sim stage names them), each within 10 %:
+check. `check/nologic.py` states the figures of decap_8, the fillers fill_1/2/4 and tap_1 (shown
+in their datasheets) and `tests/test_nologic.py` re-measures them on the Magic RC extraction, in
+one ngspice session (a circuit at tt 25 C and one at ss -40 C, each at 0.5 and 1.8 V: the
+typical and the slower slow corner of each supply, as the sim stage names them), each within
+10 %:
 
 | figure | tt_025C_0v50 | tt_025C_1v80 | ss_n40C_0v50 | ss_n40C_1v80 |
 |---|---|---|---|---|
 | decap_8 capacitance VPWR-VGND | 33.6 fF | 58.9 fF | 32.2 fF | 59.1 fF |
 | decap_8 leakage | below 1e-16 A | below 1e-16 A | below 1e-16 A | below 1e-16 A |
+| fill_1 capacitance VPWR-VGND | 0.319 fF | 0.319 fF | 0.319 fF | 0.319 fF |
+| fill_2 capacitance VPWR-VGND | 0.532 fF | 0.532 fF | 0.532 fF | 0.532 fF |
+| fill_4 capacitance VPWR-VGND | 0.959 fF | 0.959 fF | 0.959 fF | 0.959 fF |
+| fill_1/2/4 leakage | below 1e-16 A | below 1e-16 A | below 1e-16 A | below 1e-16 A |
 | tap_1: VPWR to inv_2's pfet bulk (nwell) | 450 Ohm | 450 Ohm | 450 Ohm | 450 Ohm |
 | tap_1: VGND to inv_2's nfet bulk (substrate) | 1558 Ohm | 1558 Ohm | 1558 Ohm | 1558 Ohm |
 
@@ -242,6 +246,18 @@ corner of each supply, as the sim stage names them), each within 10 %:
   capacitance-only extraction, as the sign-off corners' already did: the decap reads 0 in both tt
   files, and the other cells' leakage moved by up to 1.6 % (nand2_2, state 0 at 1.8 V: 6.6e-15 A),
   most by under 0.1 %, with the Liberty's internal power (leakage subtracted) in its 4th digit.
+- The fillers, measured the same way: `make` extracts only the cells LVS checks, so the test
+  extracts them in its own folder. Their RC extraction is six linear capacitors among the four
+  ports, no resistor and no device: the figures are the same at every corner and supply, and
+  exact in the simulation (0.31899, 0.53241, 0.95925 fF; leakage 0 A). Between the rails they
+  are VPWR's rail to the substrate (0.156, 0.206, 0.307 fF), the nwell to the substrate (0.150 fF
+  a site), VGND to the nwell and rail to rail (6.4 and 6.6 aF a site). They do not scale with
+  the width: 0.106 fF + 0.213 fF a site (fill_4 - fill_2 = 2 (fill_2 - fill_1) to the fifth
+  digit), the constant all in VPWR's rail to the substrate at the cell's two open ends (two
+  fill_1 abutted, flattened, extract exactly as one fill_2): in a row a filler adds about
+  0.213 fF a site. Small, but the check still means something: a fill_1 drawn without its nwell
+  extracts 0.195 fF (-39 %; both measured by hand, not tests), and a short or a device across
+  the rails shows as leakage.
 - tap_1's ties: inv_2 between two taps (`placement.between_taps`), flattened and without the
   VPB/VNB labels (with them Magic's resistance extractor crashes on the ports the taps short,
   "Ports VPB and VPWR are electrically shorted"), extracted with resistance: Magic gives the
@@ -251,10 +267,12 @@ corner of each supply, as the sim stage names them), each within 10 %:
 - Caught by the same checks, at every corner (damaged copies, listed at the end of each run):
   decap_8 with its devices' widths, areas and perimeters and its capacitors 11 % larger and
   smaller (capacitance off by 11.1-11.5 %), a current source of 1.1x the leakage floor inside it
-  either way (the floor itself: 0.9x passes); the row's resistors 11 % larger and smaller; the
-  row built from a tap without its contacts (both bulks float: 1e11-1e15 Ohm). The decap's
-  leakage agrees with the Liberty's at tt 0.5 and 1.8 V and ss_n40C_0v50 (the agreement check
-  fails a step past 10 % either way and a figure past the floor).
+  either way (the floor itself: 0.9x passes); each filler's capacitors 11 % larger and smaller
+  (off by exactly 11 %) and the same current sources in it (0.9x passes); the row's resistors
+  11 % larger and smaller; the row built from a tap without its contacts (both bulks float:
+  1e11-1e15 Ohm). The decap's leakage agrees with the Liberty's at tt 0.5 and 1.8 V and
+  ss_n40C_0v50 (the agreement check fails a step past 10 % either way and a figure past the
+  floor).
 
 ## Extraction (issue 10)
 
@@ -730,7 +748,7 @@ between 1.4 and 12 when a run started, up to 30 during one): medians where runs 
 | routed block: place, route, merge, both DRCs, LVS, STA | 8 | 15-52 s (load) |
 | the same, `flow.flow("rowcells")` alone into a scratch folder (issue 20: these are figures, no test judges them; tests/test_block.py limits the flow's iterations) | 1 | **10.6 s** wall, median of 5 (10.4-14.5 s), 11.5 s of CPU |
 | the latch array's flow alone (`python -m ovgate block latcharray`: synthesis, place and route with CTS, merge, both DRCs, LVS, STA, gate-level simulation; one thread) | 1 | **51.7 s** wall, median of 5 (49.5-54.4 s; issue 20, the multi-corner STA included), 52.9 s of CPU; before: 50 s wall, 50 s of CPU (of it: openroad 30, KLayout DRC 8, Magic DRC 7, extraction + LVS 3, Yosys 0.3, OpenSTA 0.1, Icarus 0.05 s); 115 s with coupling in the LVS extraction |
-| `tests/test_nologic.py` alone (issue 20: two Magic extractions of the tap row, one ngspice session of two circuits, 12 tests) | 1 | **3.3 s** wall, median of 5 (2.8-3.5 s), 3.6 s of CPU; under `-n 2` each worker that draws one of its tests measures once: at most about 7 s of CPU added to `make test` |
+| `tests/test_nologic.py` alone (issue 20: two Magic extractions of the tap row and three of the fillers, one ngspice session of two circuits, 30 tests) | 1 | **3.7 s** wall, median of 7 (3.6-4.1 s), 3.8 s of CPU; before the fillers (12 tests), paired runs: 2.6 s wall, 2.7 s of CPU (fillers: x1.47 wall, +1.1 s); under `-n 2`, each worker measuring once: 4.4 s wall, 7.1 s of CPU (median of 5) |
 | its transistor-level stage (`--spice`: Magic extraction with coupling, then one ngspice session of 26 us at tt 0.5 V: 3400 devices, 30 000 capacitors, KLU) | 1 | 115-164 s of CPU (extraction 75, ngspice 40-88, load); ngspice's default solver (Sparse) took 10x KLU's time on the bench's operating point, and a first version (Sparse, decaps kept, 20 ns step) 12 min |
 | `make test`'s latch-array tests (results read from build/, the swapped-gate netlist simulated, the cut wire through LVS) | 2 | 15 s wall, 23 s of CPU with `tests/test_block.py` and `tests/test_synth.py` |
 | `make` from scratch, Release 1 (14 cells; everything above, datasheets, characterization and kit-compare reports) | 8 | **243, 255, 284, 292, 305, 310, 490, 563 s: median 299 s** (8 runs; the 490 and 563 s runs shared the machine with another engineer's long ngspice runs, load average 13-22) |

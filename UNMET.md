@@ -44,7 +44,6 @@ row. Release 2 and 3 figures enter when their cells do.
 | ovgate__dlx_jam_16: the jam transparent latch at drive 16 | the matching transparent latches at drives 4 and 16, beside the clock gates (request, Release 2) | not built: the jam latch is built at drives 1 and 4 (ovgate__dlx_jam_1/4, cells/latch.py) | - (no cell to measure) | issue 20: the latches were built at 1 and 4, the clock gates at 4 and 16 | - |
 | ovgate__dlx_cfb_16: the cfb transparent latch at drive 16 | the matching transparent latches at drives 4 and 16, beside the clock gates (request, Release 2) | not built: the cfb latch is built at drives 1 and 4 (ovgate__dlx_cfb_1/4, cells/latch.py) | - (no cell to measure) | issue 20: the latches were built at 1 and 4, the clock gates at 4 and 16 | - |
 | CI: the committed corner Liberty equals the regenerated one | every committed Liberty file equal to the one regenerated from source on every landing (request, CI) | checked in CI for the two tt files `make` writes (tests/test_liberty.py); the eight other sign-off corner files only `make corners` writes, and CI does not run it (2811 s on 2 cores beside a CI run; README, Run times): they were last shown equal by hand | `make corners` (not in CI), lib/ovgate__<corner>.lib | issue 20: `make corners` does not fit a 60-minute CI on 2 cores beside `make` and `make test` | - |
-| ovgate__fill_1/2/4: a stated DC or transient test | cells with no logic get a stated DC or transient test instead of the vector check (request, CI); decap_8 and tap_1 have theirs (tests/test_nologic.py) | none: the fillers are drawn, pass DRC between taps and in the abutment array, and are port-only in lib/ovgate.spice; no figure of theirs is stated or measured | - (no test) | issue 20: not built yet; check/nologic.py's tie bench would serve (inv_2 tied through a filler to the taps; a filler without its nwell floats the inverter's bulk) | - |
 
 The list was started empty on 2026-12-16 (issue 9): the one figure then in doubt, `make` from
 scratch under 6 minutes on 8 cores, was met (README, Run times).
