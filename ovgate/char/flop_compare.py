@@ -25,6 +25,7 @@ from .icg_compare import (GOOD, KIT_SCALE, PERIOD, QUIET, TMAX, UNIT_LOAD, echo,
                           special_models)
 from .kit_compare import KIT, kit_area
 from .liberty import area, num
+from .precision import figure, op
 
 LOAD = UNIT_LOAD                 # drive 1: 4 fF, as dlxtp_1 on the icg-compare bench
 # in periods: CLK rises at 0.5, 1.5, 2.5, 3.5; D moves a quarter period after a rise
@@ -181,6 +182,9 @@ COLUMNS = (("d_rise", "CLK->Q rise", "t"), ("d_fall", "CLK->Q fall", "t"), ("set
            ("hold", "hold", "t"), ("e_toggle", "E/cycle, D toggling fJ", 1e15), ("e_idle", "E/cycle, D idle fJ", 1e15),
            ("cap", "C CLK fF", 1e15), ("leakage", "leakage pW", 1e12), ("clock_width", "CLK gate width um", 1),
            ("area", "area um2", 1))
+# those computed from the leakage `op`'s currents (each energy less the leakage of the states it
+# passes through): printed to their precision (ovgate.char.precision)
+OP_FIGURES = ("e_toggle", "e_idle", "leakage")
 
 
 def ratio(a, b):
@@ -262,9 +266,9 @@ def report(corners, flops, vals):
     for c in corners:
         unit, scale = time_unit(c)
         a, b = figs[c][ours], figs[c][kit]
-        rows = [[name] + [num(f[k] * (scale if s == "t" else s)) for k, _, s in COLUMNS]
+        rows = [[name] + [figure(f[k] * (scale if s == "t" else s), None, k in OP_FIGURES) for k, _, s in COLUMNS]
                 for name, f in ((ours, a), (kit.replace(KIT, ""), b))]
-        rows.append(["ours / kit"] + [f"{r:.3g}" if (r := ratio(a[k], b[k])) else "n/a" for k, _, _ in COLUMNS])
+        rows.append(["ours / kit"] + [figure(r, ".3g", k in OP_FIGURES) if (r := ratio(a[k], b[k])) else "n/a" for k, _, _ in COLUMNS])
         out += [f"### {c}", "", md_table(["cell"] + [f"{h} {unit}" if s == "t" else h for _, h, s in COLUMNS], rows), ""]
     return out + worse(corners, figs, ours, kit)
 
@@ -300,7 +304,7 @@ def worse(corners, figs, ours, kit):
         "e_toggle": phases + "; with D toggling, the master, slave and Q nodes swing too, on the same "
                     "devices.",
         "e_idle": phases + f"; their extracted capacitance alone, C VDD^2 a cycle, accounts for "
-                  f"{(cap_o - cap_k) * vdd ** 2 * 1e15:.3g} of the {(idle[0] - idle[1]) * 1e15:.3g} fJ by which "
+                  f"{(cap_o - cap_k) * vdd ** 2 * 1e15:.3g} of the {op((idle[0] - idle[1]) * 1e15, '.3g')} fJ by which "
                   f"ours exceeds the kit's at {hi}; the gates on them add to it.",
         "cap": f"CLK drives our unit inverter (0.42 um lvt nfet, 0.84 um pfet: {figs[corners[0]][ours]['clock_width']:.3g} um "
                f"of gate) against the kit's 0.42 um nfet and 0.64 um hvt pfet "
@@ -318,8 +322,8 @@ def worse(corners, figs, ours, kit):
     for k, head, s in COLUMNS:
         vals = {c: (figs[c][ours][k], figs[c][kit][k]) for c in corners}
         if k != "clock_width" and any(a > b for a, b in vals.values()):
-            cmp = ", ".join(f"{c} {num(a * (units[c][1] if s == 't' else s))} against "
-                            f"{num(b * (units[c][1] if s == 't' else s))}{' ' + units[c][0] if s == 't' else ''}"
+            cmp = ", ".join(f"{c} {figure(a * (units[c][1] if s == 't' else s), None, k in OP_FIGURES)} against "
+                            f"{figure(b * (units[c][1] if s == 't' else s), None, k in OP_FIGURES)}{' ' + units[c][0] if s == 't' else ''}"
                             for c, (a, b) in vals.items())
             out.append(f"- {head} ({cmp}): {why.get(k, 'not analysed further here.')}")
     return out + [""]

@@ -24,9 +24,11 @@ from ..extract import net_of
 from ..sim import constraints, netlist, ngspice
 from ..sim.corner import LEAK_FLOOR, LEAK_OPTIONS, SLEW_FRACTION, Deck, timing
 from ..tools import FlowError, progress
+from . import precision
 from .datasheet import md_table
 from .kit_compare import KIT, extract_kit, kit_area
 from .liberty import area, num
+from .precision import figure, op
 
 CORNERS = ("tt_025C_0v50", "tt_025C_1v80")
 RESULTS = paths.BUILD / "icg_compare" / "results.json"
@@ -378,10 +380,19 @@ def _units(vdd):
     return ("ns", 1e9) if vdd < 1 else ("ps", 1e12)
 
 
+# the figures computed from the leakage `op`'s currents (each energy less the leakage of its two
+# states): printed to their precision (ovgate.char.precision), and every ratio and mean of them
+OP_FIGURES = ("leakage", "e_on", "e_off", "gmean")
+
+
 def _row(f, keys, t_scale):
     """Formatted figures: times in the corner's unit, energy fJ, leakage pW, capacitance and load fF."""
     scale = dict(e_on=1e15, e_off=1e15, leakage=1e12, cap=1e15, load=1e15, area=1)
-    return [num(f[k] * scale.get(k, t_scale)) for k in keys]
+    return [figure(f[k] * scale.get(k, t_scale), None, k in OP_FIGURES) for k in keys]
+
+
+def _ratio(r, q):
+    return figure(r[q], ".3g", q in OP_FIGURES) if q in r else "n/a"
 
 
 def report(res):
@@ -432,7 +443,9 @@ def report(res):
            "states: gates CLK = 0 and 1 with GATE = 0 and 1, GATE stable through the CLK rise (GCLK = "
            "CLK & GATE); latches GATE = 0 and 1 with D = 0 and 1, Q holding D. A fifth latch state (closed "
            "on Q = 0 with D = 1) enters only the leakage taken off its 'E off'. Every state's output is "
-           "read back.",
+           "read back. The `op` stops within its tolerance at a point that depends on its start: the leakage, "
+           f"the energies less it and their ratios hold to {precision.OP_PRECISION:g} of themselves "
+           "(`ovgate/char/precision.py`), and this report keeps its committed digits within that.",
            "- Clock pin capacitance: the charge into CLK on its rise with GATE = 1, over VDD (latches: "
            "GATE, on the rise that raises Q). 'clock gate width' is the transistor gate width on that pin.",
            "- Area: ours from the drawn boundary (5.44 um rows), the kit's from its LEF (2.72 um rows), the "
@@ -465,7 +478,7 @@ def report(res):
         for k, heads in (("icg", RATIOS), ("latch", LATCH_RATIOS)):
             out += [f"### Ratios, {'clock gates' if k == 'icg' else 'latches'} (ours / kit)", "",
                     md_table(["cell", "beside"] + [h for _, h in heads] + ["geometric mean"],
-                             [[a, b] + [f"{r[q]:.3g}" if q in r else "n/a" for q, _ in heads] + [f"{r['gmean']:.3g}"]
+                             [[a, b] + [_ratio(r, q) for q, _ in heads + (("gmean", ""),)]
                               for a, b, r in pairs if kind[a] == k]), ""]
     out += worse(res, cmp)
     return "\n".join(out)
@@ -474,7 +487,7 @@ def report(res):
 def write():
     res = measure(duts(), RESULTS.parent)
     RESULTS.write_text(json.dumps(res, indent=0, sort_keys=True))
-    REPORT.write_text(report(res))
+    precision.write(REPORT, lambda: report(res))
     plot(res, PLOT)
     return REPORT
 
@@ -506,7 +519,7 @@ def worse(res, cmp):
                f"average in ours against {mean([dut[k]['clock_width'] for k in kits]):.3g} um in the kit cells "
                "beside them, and our nfets are lvt with the same L.",
         "e_off": f"a gated-off cycle costs little more than charging the clock pin (at 0.5 V its C VDD^2 is "
-                 f"{share:.0%} of our gates' 'E off' on average): it follows the clock pin capacitance.",
+                 f"{op(share, '.0%')} of our gates' 'E off' on average): it follows the clock pin capacitance.",
         "e_on": "an enabled cycle charges the load, the clock pin and the internal nodes; with the loads equal, "
                 "the difference is in the clock pin and the internal nodes.",
         "setup": "worse at 1.8 V only (at 0.5 V ours need a fifth of the kit's): the latches are sized for "
@@ -521,7 +534,7 @@ def worse(res, cmp):
     for q, head in LATCH_RATIOS:
         g = [gm[c][q] for c in cmp]
         verdict = "worse" if max(g) > 1 else "better"
-        line = f"- {head}: " + ", ".join(f"{x:.3g}" for x in g) + f" ({verdict})"
+        line = f"- {head}: " + ", ".join(_ratio({q: x}, q) for x in g) + f" ({verdict})"
         if verdict == "worse":
             line += ". " + why.get(q, "not analysed further here.")
         out.append(line)

@@ -22,8 +22,9 @@ from ..extract import extract
 from ..sim import netlist, ngspice, vectors
 from ..sim.corner import LEAK_OPTIONS
 from ..tools import FlowError, progress
-from . import leakage
+from . import leakage, precision
 from .liberty import area, num
+from .precision import figure, op
 from .report import sig4
 
 KIT = "sky130_fd_sc_hd__"
@@ -225,19 +226,19 @@ def leakage_report(pairs, res, sweep):
         for pair in pairs:
             for c, _ in pair:
                 r = res[corner][c]
-                out.append(f"| {c.replace(KIT, 'kit ')} | {num(r['leakage'] * 1e12)} | "
-                           + " | ".join(f"{100 * r['split'][p]:.1f} %" for p in leakage.PARTS)
-                           + f" | {100 * r['accounted']:.1f} % |")
+                out.append(f"| {c.replace(KIT, 'kit ')} | {op(r['leakage'] * 1e12)} | "
+                           + " | ".join(f"{op(100 * r['split'][p], '.1f')} %" for p in leakage.PARTS)
+                           + f" | {op(100 * r['accounted'], '.1f')} % |")
         out.append("")
     ours = [p[0][0] for p in pairs]
     kit = [p[1][0] for p in pairs]
     share = [res[c][o]["split"]["pfet channel"] for c in CORNERS for o in ours]
-    out += [f"In our cells the pfet_01v8 channel (subthreshold) current carries {100 * min(share):.0f}-"
-            f"{100 * max(share):.0f} % of the leakage at both supplies; the rest is the lvt nfets' channel, "
+    out += [f"In our cells the pfet_01v8 channel (subthreshold) current carries {op(100 * min(share), '.0f')}-"
+            f"{op(100 * max(share), '.0f')} % of the leakage at both supplies; the rest is the lvt nfets' channel, "
             "junctions and GIDL. The kit's hd cells use pfet_01v8_hvt, whose off-current is far "
             "lower; their leakage is "
-            + ", ".join(f"{num(min(res[c][k]['leakage'] for k in kit) * 1e12)}-"
-                        f"{num(max(res[c][k]['leakage'] for k in kit) * 1e12)} pW at {c}" for c in CORNERS)
+            + ", ".join(f"{op(min(res[c][k]['leakage'] for k in kit) * 1e12)}-"
+                        f"{op(max(res[c][k]['leakage'] for k in kit) * 1e12)} pW at {c}" for c in CORNERS)
             + ". So the 100-200x leakage ratio comes from the pfet choice (pfet_01v8 against the kit's "
             "pfet_01v8_hvt), not from the lvt nfet.", ""]
     base = leakage.LENGTHS[0]
@@ -256,18 +257,23 @@ def leakage_report(pairs, res, sweep):
             s, b = sweep[c][lp], sweep[c][base]
             cols += [f"{sig4(s['delay'] * 1e9)} ns ({s['delay'] / b['delay']:.2f}x)",
                      f"{s['rise'] / b['rise']:.2f}x",
-                     f"{num(s['leakage'] * 1e12)} pW ({s['leakage'] / b['leakage']:.2f}x)"]
+                     f"{op(s['leakage'] * 1e12)} pW ({op(s['leakage'] / b['leakage'], '.2f')}x)"]
         out.append(f"| {lp:.2f} | " + " | ".join(cols) + " |")
     step = leakage.LENGTHS[1]
     out += ["", f"One step, L = {step} um, costs "
             + "; ".join(f"{sweep[c][step]['delay'] / sweep[c][base]['delay']:.2f}x delay for "
-                        f"{sweep[c][step]['leakage'] / sweep[c][base]['leakage']:.2f}x leakage at {c}"
+                        f"{op(sweep[c][step]['leakage'] / sweep[c][base]['leakage'], '.2f')}x leakage at {c}"
                         for c in leakage.SWEEP_CORNERS)
             + ". The pfet_01v8 threshold rises steeply with L just above the minimum: the leakage "
             "falls until the pfet channel stops dominating and then levels off, while the delay keeps "
             "growing; where the leakage hardly moves at all, the pfet channel was not what leaked at "
             "that corner.", ""]
     return out
+
+
+# figures from the leakage `.op`'s currents (the energy less the leakage over its window): printed to
+# their precision (ovgate.char.precision)
+OP_FIGURES = ("energy", "leakage")
 
 
 def report(pairs, res, sweep, flop):
@@ -281,6 +287,9 @@ def report(pairs, res, sweep, flop):
            "- Energy: from the cell's own supply over a full input cycle less its mean leakage over",
            "  that time, halved (per output transition; includes charging its four loads' inputs).",
            "- Leakage: mean of the two input states, `.op` with gmin 1e-18 (the kit cells leak tens of fA at 0.5 V; gmin 1e-15 added 2-13 %).",
+           "- The `.op` stops within its tolerance at a point that depends on its start: the leakage, the energy less it, its",
+           f"  parts and their ratios hold to {precision.OP_PRECISION:g} of themselves (`ovgate/char/precision.py`), and this",
+           "  report keeps its committed digits within that.",
            "- Area: ours from the drawn boundary (5.44 um row), the kit's from its LEF (2.72 um row).",
            "- Cells of several inputs: the first arc of `sim/vectors.arcs` switches, the other inputs",
            "  held where the output follows it (nand2: B = 1; nor2: B = 0; mux2: A0 -> X with A1 = S = 0);",
@@ -301,11 +310,13 @@ def report(pairs, res, sweep, flop):
             a, b = res[corner][c], res[corner][k]
             cols = []
             for q, s in (("area", 1), ("delay", t_scale), ("energy", 1e15), ("leakage", 1e12)):
-                cols += [num(a[q] * s), num(b[q] * s), f"{a[q] / b[q]:.2f}"]
+                o = q in OP_FIGURES
+                cols += [figure(a[q] * s, None, o), figure(b[q] * s, None, o), figure(a[q] / b[q], ".2f", o)]
             out.append(f"| {c} vs {k.replace(KIT, '')} | " + " | ".join(cols) + " |")
         gm = {q: math.prod(res[corner][c][q] / res[corner][k][q] for (c, _), (k, _) in pairs) ** (1 / len(pairs))
               for q in ("area", "delay", "energy", "leakage")}
-        out += ["", "Geometric mean of the ratios: " + ", ".join(f"{q} {v:.2f}" for q, v in gm.items()) + ".", ""]
+        out += ["", "Geometric mean of the ratios: " + ", ".join(
+            f"{q} {figure(v, '.2f', q in OP_FIGURES)}" for q, v in gm.items()) + ".", ""]
     out += ["Why: our cells use nfet_01v8_lvt with pfet_01v8 and 5.44 um rows (wider devices); the kit's",
             "hd cells use nfet_01v8 with pfet_01v8_hvt. The lvt nfet buys speed near 0.5 V; the leakage",
             "comes from the standard-Vt pfet (next section).", ""]
@@ -315,6 +326,5 @@ def report(pairs, res, sweep, flop):
 
 
 def write():
-    p = paths.REPORTS / "kit_compare.md"
-    p.write_text(report(*measure()))
-    return p
+    data = measure()
+    return precision.write(paths.REPORTS / "kit_compare.md", lambda: report(*data))
