@@ -12,7 +12,7 @@ import re
 import pytest
 
 from ovgate import paths
-from ovgate.char import icg_compare as ic
+from ovgate.char import icg_compare as ic, precision
 from ovgate.tools import FlowError
 
 from conftest import load_json, once_per_run
@@ -60,8 +60,11 @@ def test_ratios_finite_and_the_gate_faster_leakier(pair):
 
 
 def test_report_regenerates_equal_to_the_committed_one():
+    """Byte for byte, except the figures from the leakage `op`, each within its precision
+    (ovgate.char.precision, issue 20)."""
     res = load_json(ic.RESULTS)
-    assert ic.report(res) == ic.REPORT.read_text(), "reports/icg_compare.md differs from its results"
+    diffs = precision.differences(ic.REPORT.read_text(), *precision.renders(lambda: ic.report(res)))
+    assert diffs == [], "reports/icg_compare.md differs from its results:\n" + "\n".join(diffs)
 
 
 def test_report_holds_every_cell():
