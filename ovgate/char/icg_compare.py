@@ -444,7 +444,7 @@ def report(res):
            "CLK & GATE); latches GATE = 0 and 1 with D = 0 and 1, Q holding D. A fifth latch state (closed "
            "on Q = 0 with D = 1) enters only the leakage taken off its 'E off'. Every state's output is "
            "read back. The `op` stops within its tolerance at a point that depends on its start: the leakage, "
-           f"the energies less it and their ratios hold to {precision.OP_PRECISION:g} of themselves "
+           f"the energies less it and their ratios hold to {precision.OP_PRECISION:.1e} of themselves "
            "(`ovgate/char/precision.py`), and this report keeps its committed digits within that.",
            "- Clock pin capacitance: the charge into CLK on its rise with GATE = 1, over VDD (latches: "
            "GATE, on the rise that raises Q). 'clock gate width' is the transistor gate width on that pin.",

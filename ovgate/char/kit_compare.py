@@ -288,7 +288,7 @@ def report(pairs, res, sweep, flop):
            "  that time, halved (per output transition; includes charging its four loads' inputs).",
            "- Leakage: mean of the two input states, `.op` with gmin 1e-18 (the kit cells leak tens of fA at 0.5 V; gmin 1e-15 added 2-13 %).",
            "- The `.op` stops within its tolerance at a point that depends on its start: the leakage, the energy less it, its",
-           f"  parts and their ratios hold to {precision.OP_PRECISION:g} of themselves (`ovgate/char/precision.py`), and this",
+           f"  parts and their ratios hold to {precision.OP_PRECISION:.1e} of themselves (`ovgate/char/precision.py`), and this",
            "  report keeps its committed digits within that.",
            "- Area: ours from the drawn boundary (5.44 um row), the kit's from its LEF (2.72 um row).",
            "- Cells of several inputs: the first arc of `sim/vectors.arcs` switches, the other inputs",

@@ -10,7 +10,7 @@ Written by `python -m ovgate icg-compare` (`make icg-compare`); plot of the rati
 - Delays: 50 % of VDD to 50 % of VDD. Gates: CLK -> GCLK rise and fall with GATE held high. Latches: D -> Q with GATE held high; GATE -> Q on the GATE rise, D set while GATE was low.
 - Energy per cycle: from the cell's supply over one period, plus VDD times the charge the toggling input draws on its rise (what its driver pays: a gate whose CLK drives only transistor gates draws almost nothing from its own supply), less the leakage of the two states the cycle passes through over the period. Gates: one CLK cycle with GATE = 1 ('E on') and with GATE = 0 ('E off', the gated-off cycle). Latches: one D cycle with GATE = 1 ('E on', Q follows) and GATE = 0 ('E off', Q holds).
 - Setup and hold: bisection (9 steps) with `ovgate.sim.constraints.Bench` in the same session, on the loads above and the same slew for the tested input and the clock; a full pulse reaches 90% of VDD no later than 1.1x its delay with the input set early, a blocked one stays below 10%; the passing bound is reported, the larger of the rise and fall values. Gates: GATE to the CLK rise; hold to the CLK rise for the latch-based gates and the kit's, to the CLK fall for the domino gates (GATE must not change while CLK is high). Latches: D to the GATE fall. Resolution: 1/284 of the bracket, 10.5 ns for ours and 105 ns for the kit's at 0.5 V, 7.03 ps at 1.8 V.
-- Leakage: `op` with gmin 1e-18, started from the node voltages at the end of a transient that writes each state and then moves the clock pin and the enable to their held values; the mean over four states: gates CLK = 0 and 1 with GATE = 0 and 1, GATE stable through the CLK rise (GCLK = CLK & GATE); latches GATE = 0 and 1 with D = 0 and 1, Q holding D. A fifth latch state (closed on Q = 0 with D = 1) enters only the leakage taken off its 'E off'. Every state's output is read back.
+- Leakage: `op` with gmin 1e-18, started from the node voltages at the end of a transient that writes each state and then moves the clock pin and the enable to their held values; the mean over four states: gates CLK = 0 and 1 with GATE = 0 and 1, GATE stable through the CLK rise (GCLK = CLK & GATE); latches GATE = 0 and 1 with D = 0 and 1, Q holding D. A fifth latch state (closed on Q = 0 with D = 1) enters only the leakage taken off its 'E off'. Every state's output is read back. The `op` stops within its tolerance at a point that depends on its start: the leakage, the energies less it and their ratios hold to 2.5e-04 of themselves (`ovgate/char/precision.py`), and this report keeps its committed digits within that.
 - Clock pin capacitance: the charge into CLK on its rise with GATE = 1, over VDD (latches: GATE, on the rise that raises Q). 'clock gate width' is the transistor gate width on that pin.
 - Area: ours from the drawn boundary (5.44 um rows), the kit's from its LEF (2.72 um rows), the chain the sum of both cells.
 - Step limit: 10 ns (0.5 V) and 10 ps (1.8 V) on our time plan, scaled with the kit's; halving it moves no figure by 1 %.

@@ -10,6 +10,9 @@ one for the leakage of every cell, and the flip-flops' circuits):
 - Energy: from the cell's own supply over a full input cycle less its mean leakage over
   that time, halved (per output transition; includes charging its four loads' inputs).
 - Leakage: mean of the two input states, `.op` with gmin 1e-18 (the kit cells leak tens of fA at 0.5 V; gmin 1e-15 added 2-13 %).
+- The `.op` stops within its tolerance at a point that depends on its start: the leakage, the energy less it, its
+  parts and their ratios hold to 2.5e-04 of themselves (`ovgate/char/precision.py`), and this
+  report keeps its committed digits within that.
 - Area: ours from the drawn boundary (5.44 um row), the kit's from its LEF (2.72 um row).
 - Cells of several inputs: the first arc of `sim/vectors.arcs` switches, the other inputs
   held where the output follows it (nand2: B = 1; nor2: B = 0; mux2: A0 -> X with A1 = S = 0);
