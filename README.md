@@ -312,6 +312,40 @@ update-views` regenerates lib/ (Liberty, ovgate.v, ovgate.spice, ovgate.lef) and
 for commit; the committed reports are rewritten by `make` itself and hold no run times, so
 `make` on a clean clone leaves `git status` clean (`tests/test_reports.py`).
 
+What depended on the host (issue 20): the figures read from a leakage `.op`. Another machine
+of this kind printed dlclkp_1's leakage at 0.5 V in `reports/icg_compare.md` as 0.0183 pW where
+this one prints 0.01831: the figure is 0.0183050, less than 1e-6 of itself above the rounding
+boundary, and an `.op` stops once its Newton steps are within its tolerance (reltol 1e-4), at a
+point that depends on where it started (the node voltages its seeding transient left) and on the
+last bits of every device evaluation (dlxtp_1 and "dlxtp_1 @16fF", one circuit twice in one run,
+read 2e-5 apart). Measured with the currents printed in full, on icg-compare's leakage circuits
+(every seeding node voltage moved at random by up to 1e-6, 1e-4 or 1e-3 of itself, seven runs;
+the seeding transient 0.1 % and 1 % longer or shorter, five; vntol 1e-9 instead of 1e-6; glibc's
+libm for a CPU without FMA, `GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,...`) and on
+kit-compare's (vntol 1e-9 or 1e-12, reltol 5e-5, that libm): one state's current moved by up to
+1.2e-4, the printed figures (leakage, the energies less it, its parts, their ratios and means) by
+up to 6.5e-5; vntol 1e-9 alone prints 0.0183, the reported flip, and kit_compare.md's nor2_1
+leakage ratio 118.29 for 118.30. A tighter tolerance does not converge (reltol 1e-5 took
+dlclkp_1's CLK1GATE0 state from 24 to 62 fA; 1e-6 fell through gmin and source stepping to a
+transient op reading -19 nA), so these figures cannot be made bit-stable: they carry a stated
+precision, 2.5e-4 of themselves, twice the largest spread (`ovgate/char/precision.py`).
+icg-compare and kit-compare (with its flip-flop section) mark them, render the report also with
+each in full, and keep the committed file where its text is the same and each such figure is the
+rounding of a value within 2.5e-4 of the regenerated one, so `make` leaves `git status` clean on
+any host; `tests/test_reports.py` holds the committed reports to it, catches each of those
+figures moved 1.1x its tolerance (passing it at 0.9x), a figure not from an `.op` one unit off and
+a changed word, and everything else stays byte for byte. Nothing else `make` or `make
+update-views` writes moved: with AVX-512 masked from glibc (a CPU without it), numpy's AVX-512
+kernels off (`NPY_DISABLE_CPU_FEATURES="X86_V4 AVX512_ICL AVX512_SPR"`) and
+`OPENBLAS_CORETYPE=Haswell`, every stage wrote the same reports, tt Liberty, datasheets, LEF,
+SPICE and Verilog byte for byte, from bit-identical simulation results; the sim stage's own
+leakage `.op` (logic cells: no seeding transient, one solution) read the same bits under every
+perturbation above. A CPU without AVX2 and FMA is not a machine of this kind for the Liberty:
+libm's SSE2 code leaves the `.op` figures within their precision, but the ratioed writes of the
+tg latches amplify its last bits (dlx_tg_1's D-fall arc moved by up to 3.4 % in delay and 46 % in
+transition at tt 0.5 V; 26 values of that Liberty and two figures of `reports/characterization.md`
+changed), and the held-state leakage of the sequential cells (a transient) moved by up to 1.4e-5.
+
 Against the kit (`reports/kit_compare.md`, tt, same bench, both sides extracted, one ngspice
 session per corner sourcing a circuit per cell; geometric means over the nine pairs, buffers,
 inverters, nand2_1, nor2_1 and mux2_1; dfxtp_1 on a clocked bench of its own, under Release 3a
