@@ -318,9 +318,10 @@ this one prints 0.01831: the figure is 0.0183050, less than 1e-6 of itself above
 boundary, and an `.op` stops once its Newton steps are within its tolerance (reltol 1e-4), at a
 point that depends on where it started (the node voltages its seeding transient left) and on the
 last bits of every device evaluation (dlxtp_1 and "dlxtp_1 @16fF", one circuit twice in one run,
-read 2e-5 apart). Measured with the currents printed in full, on icg-compare's leakage circuits
-(every seeding node voltage moved at random by up to 1e-6, 1e-4 or 1e-3 of itself, seven runs;
-the seeding transient 0.1 % and 1 % longer or shorter, five; vntol 1e-9 instead of 1e-6; glibc's
+read 2e-5 apart when their seeding node voltages differed by 1e-6 of themselves). Measured with
+the currents printed in full, on icg-compare's leakage circuits (every seeding node voltage moved
+at random by up to 1e-6, 1e-4 or 1e-3 of itself, ten runs at both supplies; the seeding transient
+0.1 % and 1 % longer or shorter, five; vntol 1e-9 instead of 1e-6; glibc's
 libm for a CPU without FMA, `GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,...`) and on
 kit-compare's (vntol 1e-9 or 1e-12, reltol 5e-5, that libm): one state's current moved by up to
 1.2e-4, the printed figures (leakage, the energies less it, its parts, their ratios and means) by
@@ -342,8 +343,8 @@ SPICE and Verilog byte for byte, from bit-identical simulation results; the sim 
 leakage `.op` (logic cells: no seeding transient, one solution) read the same bits under every
 perturbation above. A CPU without AVX2 and FMA is not a machine of this kind for the Liberty:
 libm's SSE2 code leaves the `.op` figures within their precision, but the ratioed writes of the
-tg latches amplify its last bits (dlx_tg_1's D-fall arc moved by up to 3.4 % in delay and 46 % in
-transition at tt 0.5 V; 26 values of that Liberty and two figures of `reports/characterization.md`
+tg latches amplify its last bits (dlx_tg_1's GATE->Q fall moved by up to 3.4 % in delay and 46 %
+in transition at tt 0.5 V; 26 values of that Liberty and two figures of `reports/characterization.md`
 changed), and the held-state leakage of the sequential cells (a transient) moved by up to 1.4e-5.
 
 Against the kit (`reports/kit_compare.md`, tt, same bench, both sides extracted, one ngspice
