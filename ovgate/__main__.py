@@ -2,8 +2,20 @@
 import argparse
 import sys
 
-from . import cells
-from .tools import FlowError, progress
+from . import cells, paths
+from .tools import FlowError, need, need_kit, progress
+
+# the kit files each stage reads, checked with the kit itself before the stage starts, so that a
+# missing kit stops it in one line with nothing written; a stage not listed (draw, lib, the views
+# and reports) writes for the kit and checks the kit alone; `list` and `unmet` do not need it
+SPICE = (paths.SPICE_LIB,)
+KIT_FILES = {"drc": (paths.MAGICRC, paths.KLAYOUT_DECK), "extract": (paths.MAGICRC,), "lef": (paths.MAGICRC,),
+             "lvs": (paths.NETGEN_SETUP,), "xor": tuple(paths.KIT_GDS), "sim": SPICE, "corners": SPICE,
+             "kit-compare": SPICE + (paths.KIT_GDS[0],), "icg-compare": SPICE, "margins": SPICE,
+             "montecarlo": SPICE, "study": SPICE,
+             "block": (paths.TECH_LEF, paths.MAGICRC, paths.KLAYOUT_DECK, paths.NETGEN_SETUP) + SPICE,
+             "orfs": (paths.TECH_LEF, paths.MAGICRC, paths.KLAYOUT_DECK, paths.NETGEN_SETUP)}
+NO_KIT = ("list", "unmet")
 
 
 def _cells(args, kinds=None):
@@ -51,6 +63,9 @@ def _drc(args, checker, label):
 
 def cmd_drc(args):
     from .check import drc_klayout, drc_magic
+    for tool in ("magic", "klayout"):      # before the placements are written
+        if args.deck in (tool, "both"):
+            need(tool)
     rc = 0
     if args.deck in ("magic", "both"):
         rc |= _drc(args, drc_magic.check, "magic drc(full)")
@@ -334,6 +349,8 @@ def main(argv=None):
     s.set_defaults(fn=cmd_study)
     args = p.parse_args(argv)
     try:
+        if args.stage not in NO_KIT:
+            need_kit(*KIT_FILES.get(args.stage, ()))
         return args.fn(args) or 0
     except (FlowError, cells.UnknownCell, ValueError, RuntimeError) as e:
         print(f"ovgate {args.stage}: error: {e}", file=sys.stderr)

@@ -4,8 +4,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("OVGATE_BUILD", ROOT / "build"))
+KIT = "sky130A"      # the kit the rule table (rules.py) and every stage are written for
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-PDK = PDK_ROOT / os.environ.get("PDK", "sky130A")
+PDK_NAME = os.environ.get("PDK", KIT)
+PDK = PDK_ROOT / PDK_NAME
 MAGICRC = PDK / "libs.tech/magic/sky130A.magicrc"
 KLAYOUT_DECK = PDK / "libs.tech/klayout/drc/sky130A_mr.drc"
 NETGEN_SETUP = PDK / "libs.tech/netgen/sky130A_setup.tcl"

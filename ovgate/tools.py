@@ -3,6 +3,8 @@ import shutil
 import subprocess
 import sys
 
+from . import paths
+
 
 class FlowError(RuntimeError):
     """A stage failed; the message names the cell, the check and where."""
@@ -13,6 +15,18 @@ def need(tool):
     if not path:
         raise FlowError(f"required tool '{tool}' not found on PATH (see README: Requirements)")
     return path
+
+
+def need_kit(*files):
+    """Refuse a kit that is missing, lacks a file the stage reads, or is not the one the rule table
+    is for (paths.KIT), before the stage writes anything: one line naming what is wrong."""
+    where = f"(PDK_ROOT={paths.PDK_ROOT}, PDK={paths.PDK_NAME})"
+    for f in (paths.PDK, *files):
+        if not f.exists():
+            state = "not found" if f == paths.PDK else "incomplete"
+            raise FlowError(f"kit '{paths.PDK_NAME}' {state}: {f} missing {where}")
+    if paths.PDK_NAME != paths.KIT:
+        raise FlowError(f"kit '{paths.PDK_NAME}' is not {paths.KIT}, the kit the rule table is for {where}")
 
 
 def run(cmd, cwd=None, env=None, log=None, timeout=1800):

@@ -21,7 +21,11 @@ if ((${#missing[@]})); then
     command -v "$t" >/dev/null || { echo "[setup] error: '$t' is required and not installable here" >&2; exit 1; }
   done
 fi
-[ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "[setup] error: PDK_ROOT must point at a sky130A install" >&2; exit 1; }
+# the same refusals, in the same words, as every ovgate stage (tools.need_kit)
+kit=${PDK:-sky130A}
+[ -n "${PDK_ROOT:-}" ] || { echo "[setup] error: PDK_ROOT is not set: it must point at the folder holding sky130A" >&2; exit 1; }
+[ -d "$PDK_ROOT/$kit" ] || { echo "[setup] error: kit '$kit' not found: $PDK_ROOT/$kit missing (PDK_ROOT=$PDK_ROOT, PDK=$kit)" >&2; exit 1; }
+[ "$kit" = sky130A ] || { echo "[setup] error: kit '$kit' is not sky130A, the kit the rule table is for (PDK_ROOT=$PDK_ROOT, PDK=$kit)" >&2; exit 1; }
 [ -x "$VENV/bin/python" ] || "$PYTHON" -m venv "$VENV"
 "$VENV/bin/python" -m pip install -q --upgrade pip
 "$VENV/bin/python" -m pip install -q -e ".[test]"
