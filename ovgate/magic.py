@@ -14,6 +14,7 @@ another name did not), so a clone anywhere extracts the same netlists.
 """
 import os
 import platform
+import re
 import shutil
 import tempfile
 from pathlib import Path
@@ -22,6 +23,7 @@ from . import paths
 from .tools import FlowError, need, run
 
 PREAMBLE = r"""proc run {args} { if {[catch {uplevel 1 $args} e]} { puts "TCL_ERROR in '$args': $e" } }
+puts "MAGIC_TECH [tech name]"
 gds readonly true
 """
 
@@ -36,13 +38,21 @@ def load(gds, top):
 
 def batch(body, cwd, name, what):
     """Run PREAMBLE + body in Magic with the kit's magicrc; returns the output."""
+    need("magic")
     tcl = cwd / f"{name}.tcl"
     tcl.write_text(PREAMBLE + body + "\nputs MAGIC_DONE\nquit -noprompt\n")
     log = cwd / f"{name}.log"
-    need("magic")
-    env = {k: os.environ[k] for k in ENV if k in os.environ}
+    # Magic reads the kit named by paths (PDK_ROOT has a default there, the magicrc has another)
+    env = {k: os.environ[k] for k in ENV if k in os.environ} | dict(PDK_ROOT=str(paths.PDK_ROOT), PDK=paths.PDK_NAME)
     out = run(["setarch", platform.machine(), "-R", "magic", "-dnull", "-noconsole", "-rcfile",
                str(paths.MAGICRC), tcl.name], cwd=cwd, log=log, env=env)
+    # without its tech (no magicrc, or a kit folder the magicrc cannot find) Magic reads no GDS
+    # and knows no DRC style, yet ends the script as if all went well
+    tech = re.search(r"^MAGIC_TECH (.*)$", out, re.M)
+    if not tech or tech.group(1) != paths.KIT:
+        seen = f"it has tech '{tech.group(1)}'" if tech else "it quit before the script"
+        raise FlowError(f"{what} failed: Magic did not load the {paths.KIT} tech ({seen}) from {paths.MAGICRC} "
+                        f"with PDK_ROOT={env['PDK_ROOT']} (log {log})")
     if "MAGIC_DONE" not in out or "TCL_ERROR" in out:
         err = [l for l in out.splitlines() if "TCL_ERROR" in l][:3]
         raise FlowError(f"{what} failed: {err or 'script did not complete'} (log {log})")
