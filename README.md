@@ -166,7 +166,7 @@ later; our output pfet is 0.84 um against the kit's 1.0 um (CLK->Q rise at 1.8 V
 
 | check | module | test |
 |---|---|---|
-| Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid), each cell between two taps and the abutment array (every cell beside every other and its own X mirror, 4 rows flipped in Y, taps every <= 14 um) | `check/drc_magic.py`, `check/drc_klayout.py`, `placement.py` | `tests/test_signoff.py` |
+| Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid), each cell between two taps and the abutment array (every cell beside every other and its own X mirror, 4 rows flipped in Y, taps every <= 14 um). A count of 0 counts only once the deck is shown to have checked the layout: the top cell asked for is a top cell of the GDS and has shapes; Magic reads back tech `sky130A` and style `drc(full)`, and the GDS it writes back from what it read has the input's area on every drawn layer (nwell to met5 and their cuts); the KLayout report is of that top cell, its log shows the FEOL, BEOL and OFFGRID-ANGLES sections, and the polygon count it logs for each layer it reads equals the GDS's, every layer of the GDS read but pins and the boundary. Damaged: Magic without the kit (PDK=nokit, a PDK_ROOT without it), KLayout without it, top cell renamed or empty, a deck seeing one mcon fewer or more, a deck skipping FEOL or reading met1 elsewhere | `check/drc_magic.py`, `check/drc_klayout.py`, `check/drc_input.py`, `magic.py`, `placement.py` | `tests/test_signoff.py`, `tests/test_damage_drc.py` |
 | netgen LVS of the Magic extraction against `schematics/<cell>.spice` (judged on "Circuits match uniquely." and no property errors) | `extract.py`, `check/lvs.py` | `tests/test_signoff.py` |
 | `lib/ovgate.spice` = regenerated from schematics/, every registry cell with its pins, taps/fillers port-only, LVS of every extraction against it | `views/spice.py` | `tests/test_spice.py` |
 | RC netlists: per-net capacitance = capacitance-only extraction within 1 %, resistance on every net joining device terminals, no negative resistor, no floating capacitor | `extract.py`, `check/extraction.py` | `tests/test_extract.py` |
@@ -185,7 +185,7 @@ later; our output pfet is 0.84 um against the kit's 1.0 um (CLK->Q rise at 1.8 V
 | UNMET.md: a listed test is a strict xfail, nothing else skips or xfails, no `v*` tag while it holds a row | `unmet.py`, `.ci/run` | `tests/test_unmet.py` |
 | damaged copies: spacing below a rule (edited rule table), only contact removed, inner node cut, inputs swapped, a clock gate's enable and clock swapped (LVS and vectors), LEF pin moved, Liberty delay halved, a setup value shifted, routed wire cut (both blocks), a word's enable and clock swapped at its gate in the routed latch array (gate-level simulation), NAND keeper replaced by an inverter (overlap and late-data checks), keeper shrunk, keeper-length sweep on the precharge pfet, an RC capacitor doubled, a floating capacitor, a negative resistor, an inner net's resistors removed, a transparent flip-flop (its slave clocked by the master's phases) | `tests/damage.py` | `tests/test_damage_layout.py`, `test_damage_vectors.py`, `test_lef.py`, `test_liberty.py`, `test_block.py`, `test_latcharray.py`, `test_study.py`, `test_extract.py` |
 | margins of the clock gates and latches: lowest supply (bisection, period scaled with the cell's own delay) beside dlclkp_1/4, the clock stopped high for 1 s, charge sharing on the domino gates, the minimum CLK high phase, keeper and feedback strength (weaker, and stronger for the ratioed writes) at tt/ss/ff, -40 and 100 C | `char/margins.py` (`make margins`) | `tests/test_margins.py` (tt only: re-judged bound, planted faults) |
-| bad input: unknown cell, broken rule value, missing tool (nothing built is lost) | `__main__.py`, `tools.py`, `rules.py` | `tests/test_errors.py` |
+| bad input: unknown cell, broken rule value, missing tool; a missing kit (PDK=nokit, or a PDK_ROOT without it), a kit folder without a file the stage reads, or the kit under another name than sky130A is refused by every stage but `list` and `unmet` before it starts, in one line naming what is missing and PDK_ROOT/PDK (e.g. `ovgate drc: error: kit 'nokit' not found: /opt/pdk/nokit missing (PDK_ROOT=/opt/pdk, PDK=nokit)`), exit 2, and by `scripts/setup.sh` in the same words; nothing built is lost | `__main__.py`, `tools.py`, `paths.py`, `rules.py` | `tests/test_errors.py` |
 
 Figures the project sets itself and does not meet yet are rows of `UNMET.md`, the only way a
 test may be skipped or xfailed: a row naming a test makes it a strict xfail (so a met figure
