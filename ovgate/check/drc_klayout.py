@@ -14,6 +14,7 @@ from .. import paths
 from ..tools import FlowError, run
 from . import drc_input
 
+# the rule groups turned on, and the line each writes in the log when it runs
 GROUPS = {"feol": "FEOL section", "beol": "BEOL section", "offgrid": "OFFGRID-ANGLES section"}
 UNREAD = {(235, 4)}     # prBoundary; and every pin shape (datatype 16), drawn over its /20 shape
 PIN = 16
@@ -49,10 +50,9 @@ def check(gds, top, outdir=None):
     ly, cell = drc_input.top_cell(gds, top)
     report = (outdir / f"{top}.klayout.lyrdb").resolve()
     log = outdir / f"{top}.klayout.log"
-    groups = dict(feol=1, beol=1, offgrid=1)
     out = run(["klayout", "-b", "-r", str(paths.KLAYOUT_DECK),
                "-rd", f"input={gds.resolve()}", "-rd", f"top_cell={top}", "-rd", f"report={report}",
-               *[a for g, on in groups.items() for a in ("-rd", f"{g}={on}")], "-rd", "floating_met=0",
+               *[a for g in GROUPS for a in ("-rd", f"{g}=1")], "-rd", "floating_met=0",
                "-rd", "seal=0", "-rd", "thr=2"], cwd=outdir, log=log)
     if not report.exists():
         raise FlowError(f"KLayout DRC of {top} wrote no report {report}")
@@ -60,7 +60,7 @@ def check(gds, top, outdir=None):
     db_.load(str(report))
     if db_.top_cell_name != top:
         raise FlowError(f"{top}: the KLayout report {report} is of cell '{db_.top_cell_name}'")
-    skipped = [GROUPS[g] for g, on in groups.items() if on and GROUPS[g] not in out]
+    skipped = [section for section in GROUPS.values() if section not in out]
     if skipped:
         raise FlowError(f"{top}: the KLayout deck {paths.KLAYOUT_DECK} did not run {', '.join(skipped)} (log {log})")
     expected = {l: n for l, n in drc_input.counts(ly, cell).items() if l[1] != PIN and l not in UNREAD}
