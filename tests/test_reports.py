@@ -2,7 +2,7 @@
 `make` builds first, so the reports below were rewritten by this build: each must equal the
 committed one (no run times, no unstable figures).
 
-Issue 20: the figures read from a leakage `.op` (icg-compare, kit-compare) are reproducible only
+Issue 20: the figures read from a leakage `.op` (icg-compare, kit-compare, the keeper study) are reproducible only
 to OP_PRECISION (ovgate.char.precision); their reports keep the committed text where a regenerated
 figure agrees with it within that, so the check above stays byte for byte, and the tests below hold
 the committed op figures to it."""
@@ -17,7 +17,7 @@ from ovgate.char import precision
 STAMPS = ("block", "latcharray", "latcharray-spice", "study", "sim", "kit-compare", "datasheets", "margins")
 TRACKED = ("reports", "lib", "datasheets", "UNMET.md")
 # the reports that print op figures (precision.write)
-SETTLED = ("icg_compare.md", "kit_compare.md")
+SETTLED = ("icg_compare.md", "kit_compare.md", "keeper_study.md")
 
 
 def test_make_leaves_committed_files_unchanged():
@@ -80,7 +80,7 @@ def test_other_change_is_caught(name):
     i = next(i for i in range(1, len(c), 2) if i not in ops and c[i][-1] in "12345678")
     damaged = "".join(c[:i] + [c[i][:-1] + str(int(c[i][-1]) + 1)] + c[i + 1:])
     assert any("not an op figure" in d for d in precision.differences(damaged, printed, exact, unit))
-    assert precision.differences(committed.replace("kit", "kot", 1), printed, exact, unit)
+    assert precision.differences(committed.replace(" the ", " thy ", 1), printed, exact, unit)
 
 
 def test_the_reported_flip_agrees():

@@ -9,6 +9,8 @@ import numpy as np  # noqa: E402
 
 from .. import paths  # noqa: E402
 from ..cells import dnor8  # noqa: E402
+from ..char import precision  # noqa: E402
+from ..char.precision import figure  # noqa: E402
 from . import analyze, bench, run, variants  # noqa: E402
 
 NAMES = {"conv": "conventional", "cf": "contention-free", "conv_weak": "conv, keeper L=2.0 (fault)",
@@ -22,11 +24,13 @@ def times(x):
     return f"{float(f'{x:.3g}'):,.0f}x" if x >= 100 else f"{x:.3g}x"
 
 
-def si(x, unit):
+def si(x, unit, from_op=False):
+    """x to 3 digits with a unit prefix; `from_op`: a figure read from an `.op`, printed to its
+    precision (ovgate.char.precision)."""
     for f, p in ((1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1, "")):
         if abs(x) < f * 1000:
-            return f"{x / f:.3g} {p}{unit}"
-    return f"{x:.3g} {unit}"
+            return f"{figure(x / f, '.3g', from_op)} {p}{unit}"
+    return f"{figure(x, '.3g', from_op)} {unit}"
 
 
 def slow_corner(results):
@@ -395,16 +399,29 @@ def overlap_section(results, corners):
     return L
 
 
-def write(results):
-    out = paths.stage_dir("study")
+def main_corners(results):
+    """(typical and slow corners of each supply, the slow ones at 0.5 and 1.8 V)."""
     slow05, slow18 = slow_corner(results)
-    main = [c for c in ("tt_025C_1v80", slow18, "tt_025C_0v50", slow05) if c in results]
+    return [c for c in ("tt_025C_1v80", slow18, "tt_025C_0v50", slow05) if c in results], slow05, slow18
+
+
+def write(results):
+    """The plots into build/study/, the report into reports/ (its leakage figures, read from an
+    `.op`, kept as committed where they agree within their precision: ovgate.char.precision)."""
+    out = paths.stage_dir("study")
+    main = main_corners(results)[0]
     plot_margins(main, out / "noise_margin.png")
     plot_overlap(main, out / "overlap_current.png")
     plot_bars(results, main, out / "delay_energy.png")
     if curve(results, "conv"):
         plot_curve(results, out / "keeper_curve.png")
         plot_late(results, out / "late_data.png")
+    return precision.write(paths.REPORTS / "keeper_study.md", lambda: text(results))
+
+
+def text(results):
+    """reports/keeper_study.md."""
+    _, slow05, slow18 = main_corners(results)
     other = [c for c in SLOW_05 if c != slow05 and c in results]
 
     L = []
@@ -500,12 +517,14 @@ def write(results):
           "States: pre = CLK low, inputs low; hold = CLK high, inputs low (D kept high); "
           "eval = CLK high, A0 high (D low); `.op` with gmin and abstol 1e-18 as in the corner "
           "sessions. At ss_n40C_0v50 the currents are tens of fA and below the solvers' agreement "
-          "(KLU and Sparse 1.3 differed by up to 20 fA there): read them as an order of magnitude.", "",
+          "(KLU and Sparse 1.3 differed by up to 20 fA there): read them as an order of magnitude. "
+          f"Read from an `.op`, every figure of this table holds to {precision.OP_PRECISION:.1e} of itself "
+          "between hosts (`ovgate/char/precision.py`), and this report keeps its committed digits within that.", "",
           "| corner | version | pre | hold | eval |", "|---|---|---|---|---|"]
     for c in corners:
         for k in variants.CELLS:
             lk = results[c]["leakage"][k]
-            L.append(f"| {c} | {NAMES[k]} | " + " | ".join(si(lk[s], "A") for s in bench.LEAK_STATES) + " |")
+            L.append(f"| {c} | {NAMES[k]} | " + " | ".join(si(lk[s], "A", from_op=True) for s in bench.LEAK_STATES) + " |")
 
     L += [""] + curve_section(results) + late_section(results)
     L += ["## Vector checks", "",
@@ -518,5 +537,4 @@ def write(results):
     L.append("")
     if other:
         L += [f"The other ss corner ({', '.join(other)}) is in the tables for completeness.", ""]
-    (paths.REPORTS / "keeper_study.md").write_text("\n".join(L))
-    return paths.REPORTS / "keeper_study.md"
+    return "\n".join(L)

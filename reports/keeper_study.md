@@ -89,7 +89,7 @@ At 1.8 V the contention-free chain is faster (no keeper fight) and its switching
 
 ## Leakage (one gate, VPWR current at op, loop state preset and checked)
 
-States: pre = CLK low, inputs low; hold = CLK high, inputs low (D kept high); eval = CLK high, A0 high (D low); `.op` with gmin and abstol 1e-18 as in the corner sessions. At ss_n40C_0v50 the currents are tens of fA and below the solvers' agreement (KLU and Sparse 1.3 differed by up to 20 fA there): read them as an order of magnitude.
+States: pre = CLK low, inputs low; hold = CLK high, inputs low (D kept high); eval = CLK high, A0 high (D low); `.op` with gmin and abstol 1e-18 as in the corner sessions. At ss_n40C_0v50 the currents are tens of fA and below the solvers' agreement (KLU and Sparse 1.3 differed by up to 20 fA there): read them as an order of magnitude. Read from an `.op`, every figure of this table holds to 2.5e-04 of itself between hosts (`ovgate/char/precision.py`), and this report keeps its committed digits within that.
 
 | corner | version | pre | hold | eval |
 |---|---|---|---|---|
