@@ -18,11 +18,9 @@ MCON = (67, 44)
 
 
 @pytest.fixture
-def row(tmp_path, monkeypatch):
+def row(tmp_path):
     """The cell between two taps, as the drc stage checks it, placed in the scratch folder."""
-    with monkeypatch.context() as m:
-        m.setattr(paths, "stage_dir", lambda *parts: tmp_path)
-        return placement.between_taps(CELL)
+    return placement.between_taps(CELL, tmp_path)
 
 
 def _copy(gds, top, out, edit):
