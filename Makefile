@@ -58,13 +58,15 @@ BG := nice -n 10
 # a stage reruns when its own code changes, not only its cells
 SIM_SRC := $(wildcard ovgate/sim/*.py)
 CHAR_SRC := $(SIM_SRC) $(wildcard ovgate/char/*.py ovgate/templates/*)
+# the checkers' code: the DRC stages (cells, array, blocks) rerun when it changes
+DRC_SRC := $(wildcard ovgate/check/drc_*.py ovgate/magic.py ovgate/placement.py)
 BLOCK_SRC := $(wildcard lib/*.lib blocks/*.tcl platform/ovgate/*.tcl ovgate/block/flow.py ovgate/block/gds.py \
-                        ovgate/block/netlist.py ovgate/block/rtl.py ovgate/block/synth.py)
+                        ovgate/block/netlist.py ovgate/block/rtl.py ovgate/block/synth.py ovgate/check/lvs.py) $(DRC_SRC)
 
 $(S)/draw.%: $(DRAW_SRC)
 	@mkdir -p $(@D)
 	$(OV) draw $* && touch $@
-$(S)/drc.%: $(S)/draw.% $(S)/draw.ovgate__tap_1
+$(S)/drc.%: $(S)/draw.% $(S)/draw.ovgate__tap_1 $(DRC_SRC)
 	$(OV) drc $* && touch $@
 $(S)/ext.%: $(S)/draw.% ovgate/extract.py ovgate/magic.py
 	$(OV) extract $* && touch $@
@@ -72,7 +74,7 @@ $(S)/lvs.%: $(S)/ext.% schematics/%.spice
 	$(OV) lvs $* && touch $@
 $(S)/xor.%: $(S)/draw.%
 	$(OV) xor $* && touch $@
-$(S)/array: $(call draw,$(CELLS))
+$(S)/array: $(call draw,$(CELLS)) $(DRC_SRC)
 	$(OV) drc --array && touch $@
 # views are regenerated into build/; `make update-views` installs them into lib/ to commit
 $(S)/lef: $(call draw,$(ROW))
