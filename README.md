@@ -404,7 +404,8 @@ leakage ratio 118.29 for 118.30. A tighter tolerance does not converge (reltol 1
 dlclkp_1's CLK1GATE0 state from 24 to 62 fA; 1e-6 fell through gmin and source stepping to a
 transient op reading -19 nA), so these figures cannot be made bit-stable: they carry a stated
 precision, 2.5e-4 of themselves, twice the largest spread (`ovgate/char/precision.py`).
-icg-compare and kit-compare (with its flip-flop section) mark them, render the report also with
+icg-compare, kit-compare (with its flip-flop section) and the keeper study (its leakage table, whose
+`.op` moved by 4.3e-5 under vntol 1e-9) mark them, render the report also with
 each in full, and keep the committed file where its text is the same and each such figure is the
 rounding of a value within 2.5e-4 of the regenerated one, so `make` leaves `git status` clean on
 any host; `tests/test_reports.py` holds the committed reports to it, catches each of those
