@@ -105,6 +105,15 @@ def window(w, t0, t1):
     return {k: v[m] for k, v in w.items()}
 
 
+def discharge(t, ik, ipd, peak):
+    """Per time step of (t, keeper current, pull-down current): whether it lies in the discharge
+    (the pull-down above OVERLAP_FRACTION of `peak` at both ends), and the keeper's and the
+    pull-down's charge in it."""
+    on = ipd > OVERLAP_FRACTION * peak
+    dt = np.diff(t)
+    return on[1:] & on[:-1], 0.5 * (ik[1:] + ik[:-1]) * dt, 0.5 * (ipd[1:] + ipd[:-1]) * dt
+
+
 def overlap(w, tag, t0, t1, skew=0.0):
     """The keeper's contention with the pull-down over t0..t1 (the module's definitions)."""
     s = window(w, t0, t1)
@@ -113,9 +122,8 @@ def overlap(w, tag, t0, t1, skew=0.0):
     th = OVERLAP_FRACTION * peak
     both = (ik > th) & (ipd > th)
     mid = both[1:] & both[:-1]               # intervals with both above at both ends
-    on = (ipd > th)[1:] & (ipd > th)[:-1]    # the discharge
-    q = 0.5 * (ik[1:] + ik[:-1]) * np.diff(t)
-    q_pd = float(np.sum((0.5 * (ipd[1:] + ipd[:-1]) * np.diff(t))[on]))
+    on, q, qpd = discharge(t, ik, ipd, peak)
+    q_pd = float(np.sum(qpd[on]))
     q_during = float(np.sum(q[on]))
     return dict(contention=q_during / q_pd, q_during=q_during, q_pd=q_pd, t=float(np.sum(np.diff(t)[mid])),
                 q=float(np.sum(q[mid])), keeper_peak_ratio=float(ik.max() / peak), pd_peak=float(peak), skew=skew)

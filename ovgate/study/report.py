@@ -100,8 +100,8 @@ def plot_overlap(corners, out):
             axs[0, i].plot(t, ip, color=col, lw=0.8, label=f"pull-down, {NAMES[key]}")
             axs[0, i].plot(t, ik, color=col, ls="--", label=f"keeper, {NAMES[key]}")
             o = r["overlap"][key]
-            on = ip > analyze.OVERLAP_FRACTION * o["pd_peak"]
-            q = np.concatenate([[0], np.cumsum(0.5 * (ik[1:] + ik[:-1]) * np.diff(w["time"]) * (on[1:] & on[:-1]))])
+            on, qk, _ = analyze.discharge(w["time"], ik, ip, o["pd_peak"])
+            q = np.concatenate([[0], np.cumsum(qk * on)])
             axs[1, i].plot(t, q / o["q_pd"], color=col, ls=":" if key == "conv" else "-",
                            label=f"{NAMES[key]}: {o['contention']:.2g}")
         axs[0, i].axhline(analyze.OVERLAP_FRACTION * ipd.max(), color="k", lw=0.5, label="old mark: 1 % of pull-down peak")
