@@ -12,6 +12,9 @@ LAYERS = {
     "li1": (67, 20), "li1.pin": (67, 16), "li1.label": (67, 5), "mcon": (67, 44),
     "met1": (68, 20), "met1.pin": (68, 16), "met1.label": (68, 5),
     "areaid.sc": (81, 4), "prBoundary": (235, 4),
+    # above met1: only routed blocks draw them (the DRC checks read them back)
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
 }
 
 # DRM minima (the values the table may never go below) -- rule id in the comment

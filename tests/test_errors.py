@@ -73,6 +73,8 @@ def test_broken_rule_value_is_refused(tmp_path):
 KIT_STAGES = [("draw", "ovgate__inv_2"), ("drc", "ovgate__inv_2", "--deck", "magic"),
               ("drc", "ovgate__inv_2", "--deck", "klayout"), ("extract", "ovgate__inv_2"), ("lvs", "ovgate__inv_2"),
               ("xor", "ovgate__inv_2"), ("sim", "--corners", "tt_025C_0v50"), ("lib",), ("block",)]
+
+
 def _kit_cases(tmp_path):
     root = tmp_path / "pdk"
     root.mkdir()

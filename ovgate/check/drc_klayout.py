@@ -11,13 +11,14 @@ import re
 import klayout.rdb as rdb
 
 from .. import paths
+from ..rules import LAYERS
 from ..tools import FlowError, run
 from . import drc_input
 
 # the rule groups turned on, and the line each writes in the log when it runs
 GROUPS = {"feol": "FEOL section", "beol": "BEOL section", "offgrid": "OFFGRID-ANGLES section"}
-UNREAD = {(235, 4)}     # prBoundary; and every pin shape (datatype 16), drawn over its /20 shape
-PIN = 16
+UNREAD = {LAYERS["prBoundary"]}     # and every pin shape (datatype PIN), drawn over its drawing shape
+PIN = LAYERS["li1.pin"][1]
 
 
 def deck_inputs(deck):

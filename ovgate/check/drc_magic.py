@@ -11,6 +11,7 @@ import re
 import klayout.db as db
 
 from .. import magic, paths
+from ..rules import LAYERS
 from ..tools import FlowError
 from . import drc_input
 
@@ -31,8 +32,8 @@ foreach {msg boxes} [drc listall why] {
 UNIT = 0.005   # Magic internal unit with the kit's magicrc (scalegrid 1 2), um
 # the layers Magic keeps as drawn and writes back unchanged (every cell, the abutment array and the
 # routed blocks: measured); it derives the implants, npc, lvtn and markers from its device types
-DRAWN = [(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44),
-         (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (71, 44), (72, 20)]
+DRAWN = [LAYERS[n] for n in ("nwell", "diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via",
+                              "met2", "via2", "met3", "via3", "met4", "via4", "met5")]
 
 
 def check(gds, top, outdir=None):
