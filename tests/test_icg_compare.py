@@ -21,7 +21,7 @@ CORNER = "tt_025C_1v80"
 
 
 def _pair(wd):
-    ds = ic.duts([CELL])
+    ds = ic.duts([CELL], kit_dir=wd / "kit")
     return ic.measure(ds, wd, corners=(CORNER,))
 
 
@@ -68,15 +68,15 @@ def test_report_regenerates_equal_to_the_committed_one():
 
 def test_report_holds_every_cell():
     text = ic.REPORT.read_text()
-    for d in ic.duts():
-        assert f"| {d['label']} |" in text, d["label"]
+    for label in [d["label"] for d in ic.our_duts()] + [label for label, *_ in ic.kit_duts()]:
+        assert f"| {label} |" in text, label
 
 
 @pytest.mark.damage("clock gate with GATE and CLK swapped, on the icg-compare bench", "gating check of the bench")
 def test_enable_and_clock_swapped_caught(tmp_path):
     """The request's planted fault: inside the subcircuit GATE and CLK trade nodes (the
     ports keep their names, which is how the bench connects them)."""
-    ds = ic.duts([CELL])[:1]
+    ds = ic.our_duts([CELL])
     text = open(ds[0]["spice"]).read()
     head = re.search(rf"^\.subckt {CELL} .*$", text, re.M).group(0)
     body = re.sub(r"(?<![\w#])(CLK|GATE)(?=[\s.]|$)", lambda m: {"CLK": "GATE", "GATE": "CLK"}[m.group(1)],

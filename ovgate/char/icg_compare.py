@@ -1,7 +1,7 @@
 """reports/icg_compare.md and build/icg_compare.png: the clock gates and latches beside the kit's.
 
 Every clock gate beside sky130_fd_sc_hd__dlclkp_1/2/4 and every latch beside dlxtp_1, all
-from Magic RC extractions (the kit's copied out of its GDS into build/kit/ by kit_compare),
+from Magic RC extractions (the kit's copied out of its GDS into build/icg_compare/kit/),
 on one bench, in one interactive ngspice session per corner sourcing its circuits one after
 the other:
   bench<i>: each cell (one circuit each) with its load, clocked twice with the enable held high ('on') and low
@@ -68,24 +68,23 @@ def reference(cell):
     return ["dlclkp_4"] if drive == 4 else ["dlclkp_4 @64fF", "dlclkp_4+clkbuf_16"]
 
 
-def chain_netlist():
-    """A subcircuit of dlclkp_4 driving clkbuf_16, in build/icg_compare/, and the kit netlists it uses."""
-    g, b = extract_kit(KIT + "dlclkp_4"), extract_kit(KIT + "clkbuf_16")
+def chain_netlist(kit_dir):
+    """A subcircuit of dlclkp_4 driving clkbuf_16, in kit_dir, and the kit netlists it uses."""
+    g, b = extract_kit(KIT + "dlclkp_4", kit_dir), extract_kit(KIT + "clkbuf_16", kit_dir)
     sup = {p: p for p in netlist.SUPPLIES}
     lines = [f".subckt {CHAIN} CLK GATE GCLK VPWR VGND VPB VNB",
              netlist.instance("g", KIT + "dlclkp_4", netlist.ports(g, KIT + "dlclkp_4"),
                               dict(sup, CLK="CLK", GATE="GATE", GCLK="mid")),
              netlist.instance("b", KIT + "clkbuf_16", netlist.ports(b, KIT + "clkbuf_16"), dict(sup, A="mid", X="GCLK")),
              ".ends", ""]
-    p = paths.stage_dir("icg_compare") / f"{CHAIN}.spice"
+    p = kit_dir / f"{CHAIN}.spice"
     p.write_text("\n".join(lines))
     return p, [g, b]
 
 
-def duts(ours=None):
-    """Our cells `ours` (default all) and the kit cells they stand beside, each a dict(label,
-    cell (the subcircuit), kind, domino, load, spice, needs (netlists it instantiates), area,
-    clock_width)."""
+def our_duts(ours=None):
+    """Our cells `ours` (default every clock gate and latch), each a dict(label, cell (the
+    subcircuit), kind, domino, load, spice, needs (netlists it instantiates), area, clock_width)."""
     out = []
     for c in ours or cells.names(("icg", "latch")):
         e = cells.get(c)
@@ -93,15 +92,23 @@ def duts(ours=None):
         out.append(dict(label=c, cell=c, kind=e["kind"], domino=bool(e.get("domino")),
                         load=UNIT_LOAD * int(c.rsplit("_", 1)[1]), spice=str(spice), needs=[], area=area(c),
                         clock_width=gate_width(spice, constraints.pins(e["kind"])[0])))
+    return out
+
+
+def duts(ours=None, kit_dir=None):
+    """our_duts(ours) and the kit cells they stand beside, in the same form; the kit cells are
+    extracted into kit_dir (default build/icg_compare/kit/: extract_kit)."""
+    kit_dir = kit_dir or paths.stage_dir("icg_compare", "kit")
+    out = our_duts(ours)
     labels = {k for c in ours or [] for k in reference(c)}
     for label, sub, kind, load in kit_duts():
         if ours and label not in labels:
             continue
         if sub == CHAIN:
-            spice, needs = chain_netlist()
+            spice, needs = chain_netlist(kit_dir)
             a = kit_area(KIT + "dlclkp_4") + kit_area(KIT + "clkbuf_16")
         else:
-            spice, needs, a = extract_kit(sub), [], kit_area(sub)
+            spice, needs, a = extract_kit(sub, kit_dir), [], kit_area(sub)
         out.append(dict(label=label, cell=sub, kind=kind, domino=False, load=load, spice=str(spice),
                         needs=[str(n) for n in needs], area=a,
                         clock_width=gate_width((needs or [spice])[0], constraints.pins(kind)[0])))
@@ -401,7 +408,7 @@ def report(res):
     out = ["# Clock gates and latches beside sky130_fd_sc_hd dlclkp and dlxtp", "",
            "Written by `python -m ovgate icg-compare` (`make icg-compare`); plot of the ratios: "
            "`build/icg_compare.png`. Both sides are Magic RC extractions (ours from build/gds, the kit's "
-           "copied out of the kit GDS into build/kit/; the chain dlclkp_4+clkbuf_16 is the two extracted "
+           "copied out of the kit GDS into build/icg_compare/kit/; the chain dlclkp_4+clkbuf_16 is the two extracted "
            "kit cells wired in a subcircuit), simulated on the same bench with the kit models (tt, 25 C), "
            "one interactive ngspice session per corner sourcing the bench, constraint and leakage circuits "
            "one after the other.", "",

@@ -54,10 +54,13 @@ def kit_area(kcell):
     return float(m.group(1)) * float(m.group(2))
 
 
-def extract_kit(kcell, stage="kit"):
-    """Copy one kit cell out of the kit GDS into build/<stage>/ and extract it there (a stage
-    running beside another that extracts the same cell uses its own directory)."""
-    out = paths.stage_dir(*stage.split("/"), kcell)
+def extract_kit(kcell, outdir=None):
+    """Copy one kit cell out of the kit GDS into <outdir>/<kcell>/ and extract it there; the
+    default, build/kit/, is kit-compare's: every other stage, and a test, passes a folder of its
+    own (two Magic runs in one folder rewrite each other's files, and make runs the stages that
+    extract kit cells side by side)."""
+    out = (outdir or paths.stage_dir("kit")) / kcell
+    out.mkdir(parents=True, exist_ok=True)
     src = db.Layout()
     src.read(str(paths.KIT_GDS[0]))
     if src.cell(kcell) is None:

@@ -100,14 +100,14 @@ PLOT = paths.BUILD / "margins" / "lowest_supply.png"
 
 
 def duts(ours=None, kit=KIT_LABELS):
-    """Our clock gates and latches `ours` (default all) and the kit gates `kit`, as icg_compare.duts gives them."""
+    """Our clock gates and latches `ours` (default all) and the kit gates `kit` (extracted into
+    build/margins/kit/), as icg_compare.duts gives them."""
     ours = list(ours if ours is not None else cells.names(("icg", "latch")))
-    out = ic.duts(ours) if ours else []
-    out = [d for d in out if d["label"] in cells.CELLS]
+    out = ic.our_duts(ours) if ours else []
     for label, sub, kind, load in ic.kit_duts():
         if label in kit:
             out.append(dict(label=label, cell=sub, kind=kind, domino=False, load=load,
-                            spice=str(ic.extract_kit(sub, "margins/kit")), needs=[]))
+                            spice=str(ic.extract_kit(sub, paths.stage_dir("margins", "kit"))), needs=[]))
     return out
 
 

@@ -1,6 +1,6 @@
 # Clock gates and latches beside sky130_fd_sc_hd dlclkp and dlxtp
 
-Written by `python -m ovgate icg-compare` (`make icg-compare`); plot of the ratios: `build/icg_compare.png`. Both sides are Magic RC extractions (ours from build/gds, the kit's copied out of the kit GDS into build/kit/; the chain dlclkp_4+clkbuf_16 is the two extracted kit cells wired in a subcircuit), simulated on the same bench with the kit models (tt, 25 C), one interactive ngspice session per corner sourcing the bench, constraint and leakage circuits one after the other.
+Written by `python -m ovgate icg-compare` (`make icg-compare`); plot of the ratios: `build/icg_compare.png`. Both sides are Magic RC extractions (ours from build/gds, the kit's copied out of the kit GDS into build/icg_compare/kit/; the chain dlclkp_4+clkbuf_16 is the two extracted kit cells wired in a subcircuit), simulated on the same bench with the kit models (tt, 25 C), one interactive ngspice session per corner sourcing the bench, constraint and leakage circuits one after the other.
 
 ## Bench
 
