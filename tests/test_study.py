@@ -48,6 +48,7 @@ def test_contention_free_keeper_has_zero_overlap(study, corner):
     o = study[corner]["overlap"]["cf"]
     assert run.overlap_free(o), f"{corner}: {run.contention_text(o)}"
     assert o["contention"] * analyze.CONTENTION_CLEAR < analyze.CONTENTION_MAX, f"{corner}: {run.contention_text(o)}"
+    assert o["keeper_peak_ratio"] < 0.01      # and, as before issue 20, its peak far below the pull-down's
 
 
 @pytest.mark.parametrize("corner", CORNERS)
