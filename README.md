@@ -789,7 +789,7 @@ between 1.4 and 12 when a run started, up to 30 during one): medians where runs 
 | `make test`'s latch-array tests (results read from build/, the swapped-gate netlist simulated, the cut wire through LVS) | 2 | 15 s wall, 23 s of CPU with `tests/test_block.py` and `tests/test_synth.py` |
 | `make` from scratch, Release 1 (14 cells; everything above, datasheets, characterization and kit-compare reports) | 8 | **243, 255, 284, 292, 305, 310, 490, 563 s: median 299 s** (8 runs; the 490 and 563 s runs shared the machine with another engineer's long ngspice runs, load average 13-22) |
 | `make` from scratch now (35 cells; Releases 2-3: the keeper curve and late data, dfxtp_1 beside the kit's, the latch array with its transistor-level run, multi-corner STA of both blocks), clean clone, machine otherwise idle | 8 | **430 s** (44.5 min of CPU, user); before this release's trims (the keeper study and kit compare one circuit per bench / one session per corner, the XOR from one boolean per layer) and under another engineer's load: 673 s (71.7 min of CPU) |
-| `.ci/run` from a clean clone, `taskset -c 0,1` (issue 11: under 45 minutes), machine otherwise idle | 2 | issue 20 (f879284, `HOME` empty), its first 15 minutes beside a 6-core `make && make test` in a second clone: **1573 s** (setup 25, build 1369, test 178 s; 1096 passed, 25 strict xfails; `git status` clean); before it, **1241 s** (setup 30, build 1083, test 128 s; 1019 passed, 28 strict xfails); on that release's final commit, its first 10 minutes beside a 6-core `make`: 1769 s (1023 passed, 25 strict xfails); the same before the latch array and corners merges, beside other engineers' runs (load 5-13): 1642 s; at the last release, beside a 6-core `make`: 2564 s; Release 1: 882 s |
+| `.ci/run` from a clean clone, `taskset -c 0,1` (issue 11: under 45 minutes), machine otherwise idle | 2 | issue 20 (`HOME` empty), its first 15 minutes beside a 6-core `make && make test` in a second clone: **1436 s** on ade325f (setup 31, build 1293, test 112 s), 1573 s on f879284 (1096 passed, 25 strict xfails, `git status` clean, both); before it, **1241 s** (setup 30, build 1083, test 128 s; 1019 passed, 28 strict xfails); on that release's final commit, its first 10 minutes beside a 6-core `make`: 1769 s (1023 passed, 25 strict xfails); the same before the latch array and corners merges, beside other engineers' runs (load 5-13): 1642 s; at the last release, beside a 6-core `make`: 2564 s; Release 1: 882 s |
 | `.ci/run` from a clean clone, 8 cores, before the margins and Release 3a merges (load 15-20) | 8 | 798 s (build 503, test 268 s) |
 | icg-compare alone (23 cells, 2 corners) | 8 | 241 s (one bench and one constraint circuit per cell; 638 s with all constraint benches in three circuits) |
 | `make margins` alone (7 corners, 16 cells and dlclkp_1/4: 7 sessions) | 8 | 202, 212, 223 s at load average 8-10, 405 s at 20-27; 14-19.5 min of CPU (user time): about 9 minutes of a 2-core CI run |
